@@ -1,0 +1,80 @@
+* Two-phase non-overlapping clock generator
+.subckt clockgen clk pd p1 p1b p1e p1eb p2 p2b p2e p2eb pc pcb vdd vss
+
+* clock gated by pd
+xgate clk pd clockb vdd vss nor2 wn=1u wp=4u
+xclock clockb clock vdd vss inv wn=1u wp=2u lp=0.2u
+xwireclock clockb vss cparasitic c=3f
+
+* phase enables, each held off until the other phase's delayed copy has fallen
+xenable1 clockb back2 pd enable1 vdd vss nor3 wn=0.5u wp=3u
+xenable2 clock back1 pd enable2 vdd vss nor3 wn=0.5u wp=3u
+xwireenable1 enable1 vss cparasitic c=2f
+xwireenable2 enable2 vss cparasitic c=2f
+
+* enable buffers
+xbuffer1a enable1 enable1b vdd vss inv wn=0.5u wp=1u lp=0.2u
+xbuffer1b enable1b early1 vdd vss inv wn=1u wp=2u lp=0.2u
+xbuffer2a enable2 enable2b vdd vss inv wn=0.5u wp=1u lp=0.2u
+xbuffer2b enable2b early2 vdd vss inv wn=1u wp=2u lp=0.2u
+xwireearly1 early1 vss cparasitic c=3f
+xwireearly2 early2 vss cparasitic c=3f
+
+* early phases
+xpre1e early1 pre1e vdd vss inv wn=1u wp=2u lp=0.2u
+xdrive1e pre1e p1e vdd vss inv wn=3u wp=10u lp=0.25u
+xpass1eb early1 pre1eb vdd vss vdd vss tgate w=0.5u
+xdrive1eb pre1eb p1eb vdd vss inv wn=3u wp=6u
+xpre2e early2 pre2e vdd vss inv wn=1u wp=2u lp=0.2u
+xdrive2e pre2e p2e vdd vss inv wn=3u wp=10u lp=0.25u
+xpass2eb early2 pre2eb vdd vss vdd vss tgate w=0.5u
+xdrive2eb pre2eb p2eb vdd vss inv wn=3u wp=6u
+
+* lead of the early phases
+* An RC of kit parts (33 to 42 kohm, 55 fF) sets the lead and the gap rather than gate delays,
+* because it moves far less across the corners than a chain of inverters does.
+xlead1a early1 lead1a vdd vss inv wn=0.5u wp=1u lp=0.2u
+xlead1r lead1a lead1c vss rppd w=0.5u l=80u
+xlead1c lead1c vss cap_cmim w=6u l=6u
+xlead1b lead1c lead1b vdd vss inv wn=0.5u wp=1u lp=0.2u
+xlead1d lead1b lead1d vdd vss inv wn=0.5u wp=1u lp=0.2u
+xlead1e lead1d late1 vdd vss inv wn=1u wp=2u lp=0.2u
+xlead2a early2 lead2a vdd vss inv wn=0.5u wp=1u lp=0.2u
+xlead2r lead2a lead2c vss rppd w=0.5u l=80u
+xlead2c lead2c vss cap_cmim w=6u l=6u
+xlead2b lead2c lead2b vdd vss inv wn=0.5u wp=1u lp=0.2u
+xlead2d lead2b lead2d vdd vss inv wn=0.5u wp=1u lp=0.2u
+xlead2e lead2d late2 vdd vss inv wn=1u wp=2u lp=0.2u
+xwirelate1 late1 vss cparasitic c=3f
+xwirelate2 late2 vss cparasitic c=3f
+
+* main phases
+* A 3 um NMOS gives edges under 1 ns into 0.5 pF at the slow corner. The PMOS of a driver that is
+* off in power-down is 0.25 um long, which cuts its leakage at the fast corner by nearly four for a
+* device two thirds wider.
+xpre1 late1 pre1 vdd vss inv wn=1u wp=2u lp=0.2u
+xdrive1 pre1 p1 vdd vss inv wn=3u wp=10u lp=0.25u
+xpass1b late1 pre1b vdd vss vdd vss tgate w=0.5u
+xdrive1b pre1b p1b vdd vss inv wn=3u wp=6u
+xpre2 late2 pre2 vdd vss inv wn=1u wp=2u lp=0.2u
+xdrive2 pre2 p2 vdd vss inv wn=3u wp=10u lp=0.25u
+xpass2b late2 pre2b vdd vss vdd vss tgate w=0.5u
+xdrive2b pre2b p2b vdd vss inv wn=3u wp=6u
+
+* delayed copies of the main phases for the other phase's enable
+xback1a p1 back1a vdd vss inv wn=0.5u wp=1u lp=0.2u
+xback1r back1a back1c vss rppd w=0.5u l=64u
+xback1c back1c vss cap_cmim w=6u l=6u
+xback1b back1c back1 vdd vss inv wn=0.5u wp=1u lp=0.2u
+xback2a p2 back2a vdd vss inv wn=0.5u wp=1u lp=0.2u
+xback2r back2a back2c vss rppd w=0.5u l=64u
+xback2c back2c vss cap_cmim w=6u l=6u
+xback2b back2c back2 vdd vss inv wn=0.5u wp=1u lp=0.2u
+
+* comparator strobe, high while clk is low
+xprec clockb prec vdd vss inv wn=1u wp=2u lp=0.2u
+xdrivec prec pc vdd vss inv wn=1u wp=3u lp=0.25u
+xpasscb clockb precb vdd vss vdd vss tgate w=0.5u
+xdrivecb precb pcb vdd vss inv wn=1u wp=2u
+
+.ends clockgen

@@ -1,0 +1,1 @@
+"""Magrest incremental ADC: decoder and helpers for the transistor-level benches."""
