@@ -14,8 +14,8 @@ while conversion <= length(inputs)
   let k = 1
   while k <= decisions
     let sample_time = released + 500n * k - 10n
-    meas tran latch find v(xmacro.xmod.q) at=$&sample_time
-    let decision = latch > vecmax(v(vdd)) / 2
+    meas tran latch find v(xmacro.q) at=$&sample_time
+    let decision = latch gt vecmax(v(vdd)) / 2
     echo "magrest decision $&conversion $&k $&decision"
     let k = k + 1
   end

@@ -60,4 +60,6 @@ clbitv bit_valid 0 10f
 
 * XSPICE devices would tighten trtol to 1 and triple the run time.
 .options method=gear reltol=1e-3 xtrtol=7
-.save v(vdd) v(dvdd) v(xmacro.rst) v(xmacro.xmod.q) v(vinp) v(vinn) v(ready) i(vsupply) i(vdsupply) i(vrefpsrc) i(vrefnsrc) i(vcmsrc)
+* The summer and the CMFB leave nodes floating in one phase; 1 pA/V to ground keeps the matrix regular.
+.options rshunt=1e12
+.save v(vdd) v(dvdd) v(xmacro.rst) v(xmacro.q) v(vinp) v(vinn) v(ready) i(vsupply) i(vdsupply) i(vrefpsrc) i(vrefnsrc) i(vcmsrc)

@@ -2,13 +2,14 @@ Magrest first-integrator OTA, open loop at its integration-phase load
 .options method=gear reltol=1e-4
 
 vdd vdd 0 {vdd}
+* own supply for the OTA under test, to read its current
+vsupply supply 0 {vdd}
 vcm vcm 0 0.6
 vpd pd 0 0
 vpdb pdb 0 {vdd}
 
-* The bias block is not built yet, so a bench source sinks IB.
-ibias ibias 0 2u
-ibiasgm ibiasgm 0 2u
+* bias, one output to each OTA
+xbias ibias ibiasgm pd pdb vdd 0 bias
 
 * CMFB held in phi2, as while integrating
 vp1 p1 0 0
@@ -26,7 +27,7 @@ cdrivep drivep inp 1
 cdriven driven inn 1
 lbiasp outn inp 1e12
 lbiasn outp inn 1e12
-Xota inp inn outp outn vctl vbcm ibias pd pdb vdd 0 ota k=1
+Xota inp inn outp outn vctl vbcm ibias pd pdb supply 0 ota k=1
 Xcmfb outp outn vcm vbcm vctl p1 p1b p2 p2b vdd 0 cmfb
 XCs2p vcm outp cap_cmim w=12.85u l=12.85u
 XCs2n vcm outn cap_cmim w=12.85u l=12.85u
@@ -45,11 +46,13 @@ vshortp outgmp vcm 0
 vshortn outgmn vcm 0
 Xotagm gmp gmn outgmp outgmn vbcmgm vbcmgm ibiasgm pd pdb vdd 0 ota k=1
 
-.save v(outp) v(outn) i(vshortp) i(vshortn) @n.xota.xmtail.nsg13_lv_nmos[ids]
+.save v(outp) v(outn) i(vshortp) i(vshortn) i(vsupply) @n.xota.xmtail.nsg13_lv_nmos[ids]
 .control
 op
 let tail_ua = @n.xota.xmtail.nsg13_lv_nmos[ids] * 1e6
 echo "tail_ua = $&tail_ua"
+let supply_ua = -i(vsupply) * 1e6
+echo "supply_ua = $&supply_ua"
 
 ac dec 10 10 1g
 let gain = vdb(outp, outn)

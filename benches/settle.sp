@@ -25,9 +25,8 @@ rrefn vrefnsource vrefn 50
 vpd pd 0 0
 vpdb pdb 0 {vdd}
 
-* The bias block is not built yet, so bench sources sink IB from each OTA.
-ibias1 ibias1 0 2u
-ibias2 ibias2 0 2u
+* bias, as in the modulator
+xbias ibias1 ibias2 pd pdb vdd 0 bias
 
 * input, X = +0.4 V, through 1 kohm
 vinpsource vinpsource 0 0.8

@@ -56,14 +56,16 @@ Xinp vin botp p1 p1b vdd vss tgate w=4u
 Xinn vin botn p1 p1b vdd vss tgate w=4u
 Xtopp topp vcm p1 p1b vdd vss tgate w=4u
 Xtopn topn vcm p1 p1b vdd vss tgate w=4u
-Xsumn topp sumn p2 p2b vdd vss tgate w=12u
-Xsump topn sump p2 p2b vdd vss tgate w=12u
+Xsumn1 topp sumn p2 p2b vdd vss tgate w=6u
+Xsumn2 topp sumn p2 p2b vdd vss tgate w=6u
+Xsump1 topn sump p2 p2b vdd vss tgate w=6u
+Xsump2 topn sump p2 p2b vdd vss tgate w=6u
 Xdacpp botp vref p2 p2b vdd vss tgate w=6u
 Xdacpn botp vref low high vdd vss tgate w=6u
 Xdacnn botn vref p2 p2b vdd vss tgate w=6u
 Xdacnp botn vref low high vdd vss tgate w=6u
-Xrstp sump outn low high vdd vss tgate w=2u
-Xrstn sumn outp low high vdd vss tgate w=2u
+Xrstp sump outn low high vdd vss tgate w=6u
+Xrstn sumn outp low high vdd vss tgate w=6u
 vinjp gatep sump dc 0 ac {dm/2}
 vinjn gaten sumn dc 0 ac {-dm/2}
 Xota gatep gaten outp outn ctlota vbcm ibias low high vdd vss ota k=1
@@ -149,20 +151,16 @@ lsettled settled ctlota 1e6
 vdd vdd 0 {vdd}
 vcm vcm 0 0.6
 vref vref 0 0.35
+vpd pd 0 0
+vpdb pdb 0 {vdd}
 
-* The bias block is not built yet, so bench sources sink IB.
-ib1 ib1 0 2u
-ib2 ib2 0 2u
-ib3 ib3 0 2u
-ib4 ib4 0 2u
-ib5 ib5 0 2u
-ib6 ib6 0 2u
-ib7 ib7 0 2u
-ib8 ib8 0 2u
-ib9 ib9 0 2u
-ib10 ib10 0 2u
-ib11 ib11 0 2u
-ib12 ib12 0 2u
+* bias, one block for each pair of first and second integrator loops, as in the modulator
+xbias1 ib1 ib3 pd pdb vdd 0 bias
+xbias2 ib2 ib4 pd pdb vdd 0 bias
+xbias3 ib5 ib9 pd pdb vdd 0 bias
+xbias4 ib6 ib10 pd pdb vdd 0 bias
+xbias5 ib7 ib11 pd pdb vdd 0 bias
+xbias6 ib8 ib12 pd pdb vdd 0 bias
 
 * differential loops
 Xint1 vcm vcm vref ib1 vdd 0 loop1 ph2=1 dm=1

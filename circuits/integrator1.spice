@@ -35,16 +35,20 @@ Xtopp topp vcm p1e p1eb vdd vss tgate w=4u
 Xtopn topn vcm p1e p1eb vdd vss tgate w=4u
 
 * charge transfer in phi2
-Xsumn topp sumn p2 p2b vdd vss tgate w=12u
-Xsump topn sump p2 p2b vdd vss tgate w=12u
+* Two 6u gates rather than one 12u. The kit's PMOS loses most of its conductance in a finger
+* wider than about 14u, and at 0.6 V and the slow corner the PMOS carries nearly all of it.
+Xsumn1 topp sumn p2 p2b vdd vss tgate w=6u
+Xsumn2 topp sumn p2 p2b vdd vss tgate w=6u
+Xsump1 topn sump p2 p2b vdd vss tgate w=6u
+Xsump2 topn sump p2 p2b vdd vss tgate w=6u
 Xdacpp botp vrefp dp dpb vdd vss tgate w=6u
 Xdacpn botp vrefn dn dnb vdd vss tgate w=6u
 Xdacnn botn vrefn dp dpb vdd vss tgate w=6u
 Xdacnp botn vrefp dn dnb vdd vss tgate w=6u
 
-* reset
-Xrstp sump outn rst rstb vdd vss tgate w=2u
-Xrstn sumn outp rst rstb vdd vss tgate w=2u
+* reset, wide enough to clear Ci within one phase at the slow corner
+Xrstp sump outn rst rstb vdd vss tgate w=6u
+Xrstn sumn outp rst rstb vdd vss tgate w=6u
 
 Xota sump sumn outp outn vctl vbcm ibias pd pdb vdd vss ota k=1
 Xcmfb outp outn vcm vbcm vctl p1 p1b p2 p2b vdd vss cmfb

@@ -20,6 +20,71 @@ Narrow summer input switches
    With 1 um switches the comparator's trip point moved 2.9 mV at the slow corner for a 0.2 V input.
    Fix: the input switches were widened to 4 um.
 
+Integrators
+-----------
+
+Mirror ratios off by up to 40 %
+   Narrow-width effects in sg13_lv move the current density of a 1 um finger by tens of percent, so mirrors of
+   unequal finger widths did not copy their ratio. Fix: every mirror is ratioed by finger count, with equal
+   fingers.
+
+OTA gain of 50 dB
+   The NMOS sinks sat in triode with 70 to 100 mV across them. Fix: a narrower and longer cascode diode and 2 um
+   cascodes and sinks, which gives 60.7 dB at the slow corner.
+
+Floating CMFB control in the operating point
+   The switched-capacitor CMFB leaves its control node with no DC path, so the operating point was singular.
+   Fix: the CMFB capacitors carry initial voltages and the whole-circuit decks start with uic. The block
+   benches hold the node with a very large inductor to its settled level.
+
+Inverted first integrator
+   U1 moved by -0.225 V for the largest positive step. Fix: the P-side sampling capacitor feeds the OTA's
+   inverting input.
+
+Always-on load switches in the stability bench
+   The bench's summer-load switches had their PMOS gates on vss, so they never opened and the loop gain read
+   2 dB. Fix: proper complement signals in the bench.
+
+Slow settling tail at the slow corner
+   The first integrator missed 0.02 % at 230 ns (0.072 %) with a 1.7 % tail that decayed with 43 ns. The phi2
+   transfer switch on the summing node was one 12 um transmission gate. At 0.6 V and 1.08 V its NMOS is off,
+   and the kit models one 24 um PMOS finger at about 145 kohm there. Fix: the transmission gate keeps every
+   finger at 2.5 um (NMOS) and 5 um (PMOS) or less, and the transfer switch is two 6 um gates.
+
+U1 offset after reset
+   U1 started each conversion 5 mV off at the slow corner, because the 2 um reset switch at mid-rail could not
+   empty Ci1 within a phase. Fix: 6 um reset switches.
+
+Slewing limited by the sink current
+   With the real bias (1.12 uA at the slow corner) the folding sources were smaller than the tail, so one
+   cascode cut off while slewing and left its output with about 3 uA. Fix: sources and tail of 20 fingers each.
+   The higher sink current then cost gain and moved the output common mode, which 3 um sinks and cascodes and a
+   one-finger vbcm diode restored.
+
+Bias and clocks
+---------------
+
+Start-up pull-up too strong
+   A 0.15/10 um PMOS pull-up drew 0.57 uA in steady state. Fix: its gate moved to the loop and its length to
+   40 um, which leaves 20 to 100 nA.
+
+Cascode bias of the bias outputs
+   First the cascode diode was too strong and left the bottom mirror at 60 mV at the slow corner (output 45 %
+   low), then too weak (cascode gate at 0.8 to 1.1 V, no headroom at the pin). Fix: a 0.6/4 um diode.
+
+Long NMOS devices leak more at the fast corner
+   At 85 C a 1 um long sg13_lv NMOS leaks 12 nA/um against 1.9 nA/um at 0.13 um. Fix: a pd-driven switch in
+   series with the long output device, so it is stacked in power-down.
+
+Clock generator leakage in power-down
+   The generator leaked 217 nA at the fast corner, mostly through 0.13 um PMOS drivers. Fix: drivers that are
+   off in power-down use 0.25 um PMOS and the small gates 0.2 um, which gives 115 nA.
+
+Start-up bench that never needed the start-up circuit
+   All three dead states started without the start-up device, through charge sharing at pd's edge and through
+   leakage. Fix: a fourth case holds the loop dead with the supply up, which at the slow corner takes 11.3 us
+   without the start-up device.
+
 Whole circuit
 -------------
 
@@ -28,3 +93,8 @@ Operating point of the whole macro
    point and then repeated the whole search at every event-driven iteration of the co-simulated controller, for
    minutes. Fix: the whole-circuit decks start the transient with uic, so every node starts at 0 V and the
    bias starts itself, as it must on the chip.
+
+Comparator outputs crossed
+   Both conversions of the first whole-circuit run read all zeros, because the StrongARM's outputs went to the
+   wrong latch inputs. The StrongARM's outn falls when its inp is higher, and that must set the latch. Fix:
+   outn drives the latch's active-low set.
