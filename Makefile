@@ -22,6 +22,7 @@ signoff: cosim
 
 convert: cosim
 	signoff sim signoff/magrest.toml convert --corner tt
+	grep 'magrest decoded' build/signoff/magrest.sim.convert/spec/convert/tt/post.log
 
 clean:
 	rm -rf build

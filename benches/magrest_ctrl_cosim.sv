@@ -1,5 +1,8 @@
 // The controller as ngspice runs it through d_cosim, logging each code it presents for the decoder.
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
+
+// Every file keeps 1 ns precision. The co-simulation shim reports an error for a time reversal longer than
+// one tick, and ngspice backs up by up to 40 ps when it rejects a step just after a clock edge.
 
 module magrest_ctrl_cosim (
     input  logic        clk,

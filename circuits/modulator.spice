@@ -16,6 +16,7 @@ xint2 u1p u1n vcm u2p u2n p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb ib2 pd pdb vd
 
 * quantizer
 xsum vinp vinn u1p u1n u2p u2n vcm yp yn p1 p1b p2 p2b vdd vss summer
+* The StrongARM's outn falls when yp is higher, and that must set the latch.
 xcmp yp yn pc rn sn vdd vss strongarm
 xlatch sn rn rst q qb vdd vss srlatch
 xdac q qb p2 dp dpb dn dnb vdd vss dacgate

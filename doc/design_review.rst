@@ -27,10 +27,11 @@ stands in ``signoff/pending``.
      - With 80 uS the first integrator settles to 0.02 % only after 250 to 300 ns at the slow corner
        (wcs capacitors, low bias current), against 230 ns.
      - high
-     - The first OTA gets gm of at least 130 uS and a tail of at least 16 uA at the slow corner, and the bias
-       is sized there.
-     - Bench ``settle`` at every corner with the real Cs2, CMFB and summer load and DAC edges timed like the
-       latch's. Bench ``ota`` prints gm and tail current at each corner.
+     - The first OTA gets gm of at least 130 uS at the slow corner, from the real bias block. Its tail there is
+       10.5 uA, below the plan's 16 uA, because the beta multiplier gives 1.12 uA at the slow corner. Settling is
+       met with folding sources as large as the tail and a split transfer switch.
+     - Bench ``settle`` at every corner with the real bias, Cs2, CMFB and summer load and DAC edges timed like
+       the latch's. Bench ``ota`` prints gm (row ``ota1_gm``) and the tail current at each corner.
    * - DR-3
      - With a2 = 1/2 and b2 = 8 the second integrator swings 0.53 V differential near full scale and the
        comparator input reaches 0.365 V, which collapses the second OTA's gain at 1.08 V.
@@ -71,8 +72,9 @@ stands in ``signoff/pending``.
        with pd held low, and the old start-up row began from a state that starts itself.
      - high
      - The beta multiplier's start-up senses the loop's own state, so it starts from any dead state.
-     - Bench ``startup`` runs three cases in one deck (all nodes at 0 V, the power-down operating point, and a
-       100 us vdd ramp with pd low) and prints the slowest. A case that never starts leaves no figure.
+     - Bench ``startup`` runs four cases in one deck (all nodes at 0 V, the power-down operating point, a
+       100 us vdd ramp with pd low, and the loop held dead with the supply up) and prints the slowest. A case that
+       never starts leaves no figure.
    * - SR-2
      - With pd gating only the clock generator, the 2 MHz clock keeps toggling the controller's flops, about
        1.6 uA at the fast corner, outside the power-down figure.

@@ -98,3 +98,22 @@ Comparator outputs crossed
    Both conversions of the first whole-circuit run read all zeros, because the StrongARM's outputs went to the
    wrong latch inputs. The StrongARM's outn falls when its inp is higher, and that must set the latch. Fix:
    outn drives the latch's active-low set.
+
+Timestep too small at clock edges
+   With XSPICE devices in the deck ngspice tightens trtol to 1, which made one N = 64 conversion take about
+   eight minutes. With trtol raised back to 7 and gear integration, the wake run stopped twice with
+   'timestep too small' (no node named) as the clock began to fall, at different decisions. Larger bridge
+   delays did not help, and trtol 1 ran through at 1.7 times the cost. Fix: trapezoidal integration with
+   trtol 7, which ran the same conversions through in 40 % of the time of gear. A 1 pA/V shunt (rshunt)
+   keeps the summer's and the CMFB's floating nodes from making the matrix singular.
+
+Time reversal in the co-simulation
+   With trapezoidal integration ngspice rejected a few steps just after clock edges and backed up by up to
+   40 ps, after the Icarus controller had already been advanced. The shim printed an error for each reversal
+   longer than one Verilog tick (1 ps), which voids the run. Fix: the controller and its co-simulation wrapper
+   use 1 ns precision, which the 2 MHz clock does not notice.
+
+Three conversions logged instead of four
+   The first dc run logged the zero conversion as -0.3 V and left the last one out, because ngspice's
+   ``compose ... values 0 -0.3 ...`` reads "0 -0.3" as one difference. The decoder refused the log, since no
+   conversion was logged at zero. Fix: the negative input is written in parentheses.

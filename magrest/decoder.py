@@ -55,7 +55,8 @@ def code_volts(code, length, vref=VREF):
 
 
 def parse(text):
-    conversions = {}
+    """Conversions in order. The controller's lines come while the transient runs, so they may precede the rest."""
+    conversions, codes = {}, {}
     for number, line in enumerate(text.splitlines(), start=1):
         match = LINE.search(line.strip())
         if not match:
@@ -80,11 +81,18 @@ def parse(text):
             else:
                 if len(words) != 3 or words[1] != "code":
                     raise ValueError
-                _known(conversions, int(words[0]), number).controller_code = int(words[2])
+                index = int(words[0])
+                if index in codes:
+                    raise DecodeError(f"line {number}: the controller presented conversion {index} twice")
+                codes[index] = int(words[2])
         except ValueError:
             raise DecodeError(f"line {number}: cannot read {line.strip()!r}") from None
     if not conversions:
         raise DecodeError("the log holds no conversion")
+    for index, code in codes.items():
+        if index not in conversions:
+            raise DecodeError(f"the controller presented conversion {index}, which the deck never logged")
+        conversions[index].controller_code = code
     return [conversions[index] for index in sorted(conversions)]
 
 

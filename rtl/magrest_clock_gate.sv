@@ -1,5 +1,5 @@
 // Latch-based clock gate: enable is taken while clk is low, so gated_clk never glitches.
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
 
 module magrest_clock_gate (
     input  logic clk,

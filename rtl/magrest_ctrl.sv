@@ -4,7 +4,7 @@
 // edge, and sums them twice so that code = sum over k of (N + 1 - k) * bit[k]. pd sets a two-flop hold chain
 // asynchronously, so any pd level or pulse aborts the conversion, clears ready and stops the clock of every
 // other flop until the chain clears again.
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
 
 module magrest_ctrl (
     input  logic               clk,

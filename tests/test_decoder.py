@@ -83,6 +83,8 @@ def test_main_prints_size_of_error(capsys):
         ("conversion 1 input 0\n", "conversion 1 input 0.05\n", "no zero-input conversion"),
         ("magrest conversion 3 input -0.15", "magrest conversion 3 input 0.3", "converted twice"),
         ("magrest decision 1 1 1", "magrest decision 1 5 1", "out of range [5]"),
+        ("magrest controller 3 code -2", "magrest controller 4 code -2", "conversion 4, which the deck never logged"),
+        ("magrest controller 2 code 6", "magrest controller 1 code 6", "presented conversion 1 twice"),
     ],
 )
 def test_broken_logs_fail(old, new, message):
