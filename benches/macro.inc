@@ -58,9 +58,9 @@ clbusy busy 0 10f
 clbit bit 0 10f
 clbitv bit_valid 0 10f
 
-* XSPICE devices would tighten trtol to 1 and triple the run time. Gear with trtol 7 stopped with 'timestep too
-* small' at clock edges, and trapezoidal integration ran the same conversions in 40 % of the time.
-.options method=trap reltol=1e-3 xtrtol=7
+* XSPICE devices would tighten trtol to 1 and double the run time. With trtol 7 both gear and trapezoidal
+* integration stopped now and then with 'timestep too small' as the clock began to fall.
+.options method=trap reltol=1e-3 xtrtol=4
 * The summer and the CMFB leave nodes floating in one phase; 1 pA/V to ground keeps the matrix regular.
 .options rshunt=1e12
 .save v(vdd) v(dvdd) v(xmacro.rst) v(xmacro.q) v(vinp) v(vinn) v(ready) i(vsupply) i(vdsupply) i(vrefpsrc) i(vrefnsrc) i(vcmsrc)

@@ -101,11 +101,12 @@ Comparator outputs crossed
 
 Timestep too small at clock edges
    With XSPICE devices in the deck ngspice tightens trtol to 1, which made one N = 64 conversion take about
-   eight minutes. With trtol raised back to 7 and gear integration, the wake run stopped twice with
-   'timestep too small' (no node named) as the clock began to fall, at different decisions. Larger bridge
-   delays did not help, and trtol 1 ran through at 1.7 times the cost. Fix: trapezoidal integration with
-   trtol 7, which ran the same conversions through in 40 % of the time of gear. A 1 pA/V shunt (rshunt)
-   keeps the summer's and the CMFB's floating nodes from making the matrix singular.
+   eight minutes. With trtol raised back to 7, the wake run and three of five dc samples stopped with
+   'timestep too small' (no node named) just as the clock began to fall, with gear and with trapezoidal
+   integration alike, and larger bridge delays did not help. A gmin of 1e-11 or itl4 of 100 did not either.
+   Fix: trapezoidal integration with trtol 4, which ran through the sample that had failed, at about half the
+   cost of trtol 1. A 1 pA/V shunt (rshunt) keeps the summer's and the CMFB's floating nodes from making the
+   matrix singular.
 
 Time reversal in the co-simulation
    With trapezoidal integration ngspice rejected a few steps just after clock edges and backed up by up to
