@@ -7,7 +7,6 @@ vin vindiff 0 pwl(0 0.2 51.35u 0.2 51.36u 0)
 
 .control
 tran 10n 84.6u uic
-rusage totaltime
 compose inputs values 0.2 0
 let decisions = 64
 .include conversions.inc

@@ -8,7 +8,6 @@ vin vindiff 0 pwl(0 0 51.35u 0 51.36u -0.3 84.85u -0.3 84.86u 0.15 118.35u 0.15 
 
 .control
 tran 10n 151.6u uic
-rusage totaltime
 * a bare "0 -0.3" would be read as one difference
 compose inputs values 0 (-0.3) 0.15 0.3
 let decisions = 64

@@ -8,7 +8,6 @@ vin vindiff 0 pwl(0 0.3 55.85u 0.3 55.86u 0)
 
 .control
 tran 10n 89.2u uic
-rusage totaltime
 meas tran started when v(xmacro.rst)=0.6 fall=1
 let start_us = (started - 5u) * 1e6
 echo "start_us = $&start_us"

@@ -1,1 +1,1 @@
-"""Magrest incremental ADC: decoder and helpers for the transistor-level benches."""
+"""Magrest incremental ADC: the decoder of the transistor-level runs."""
