@@ -72,7 +72,7 @@ def parse(text):
                 conversions[index] = Conversion(index, float(words[2]))
             elif kind == "decision":
                 index, k, bit = (int(word) for word in words)
-                if bit not in (0, 1) or len(words) != 3:
+                if bit not in (0, 1):
                     raise ValueError
                 conversion = _known(conversions, index, number)
                 if k in conversion.decisions:

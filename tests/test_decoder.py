@@ -78,6 +78,8 @@ def test_main_prints_size_of_error(capsys):
         ("magrest decision 3 4 1\n", "", "decisions missing [4]"),
         ("magrest decision 2 3 0", "magrest decision 2 3 O", "cannot read"),
         ("magrest decision 2 3 0", "magrest decision 2 3 2", "cannot read"),
+        ("magrest decision 2 3 0", "magrest decision 2 3 0 1", "cannot read"),
+        ("magrest conversion 2 input 0.3", "magrest conversion 2 was never started", "cannot read"),
         ("controller 2 code 6", "controller 2 code 4", "differs from the bitstream's 6"),
         ("magrest controller 3 code -2\n", "", "presented no code"),
         ("conversion 1 input 0\n", "conversion 1 input 0.05\n", "no zero-input conversion"),
