@@ -24,5 +24,9 @@ convert: cosim
 	signoff sim signoff/magrest.toml convert --corner tt
 	grep 'magrest decoded' build/signoff/magrest.sim.convert/spec/convert/tt/post.log
 
+tables:
+	$(PYTHON) scripts/gmid.py
+	$(PYTHON) scripts/delay_table.py
+
 clean:
 	rm -rf build

@@ -82,6 +82,7 @@ python3 -m pip install -r requirements.txt && make test
 `make convert` builds the controller for co-simulation and converts +0.2 V and 0 V on transistors at the typical
 corner. It prints the decoded codes and the error. `make test` runs the decoder's tests. `make signoff` runs the
 whole sign-off (`signoff run signoff/magrest.toml`), which CI runs on every landing through `.ci/run`.
+`make tables` generates the gm/ID and delay tables in tables/ again, at the three corners (a few minutes).
 
 ## Layout of the project
 
