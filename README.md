@@ -32,7 +32,9 @@ Every figure below comes from `.ci/run` in a fresh clone of commit 82da255 (`sig
 yet. The run took 40 minutes on 8 cores (298 CPU-minutes). One whole-circuit run of the dc bench (wake and four
 N = 64 conversions) took 19 minutes on one core at the typical corner, so one conversion costs about 3.8
 minutes, against the 90 s that the plan allowed. The verdict of that run was SIGNOFF FAIL, because the rows that
-`signoff/pending` now lists as stopped by ngspice were not yet listed.
+`signoff/pending` now lists as stopped by ngspice were not yet listed. A second `.ci/run` in a fresh clone of
+commit 7407244, with those rows listed, gave the same figures and SIGNOFF OPEN in 35 minutes (257 CPU-minutes).
+Nothing is signed off while a row stands in `signoff/pending`.
 
 | Row | Figure | Limit | Worst | At | Status |
 |---|---|---|---|---|---|
