@@ -35,8 +35,9 @@ Xtopp topp vcm p1e p1eb vdd vss tgate w=4u
 Xtopn topn vcm p1e p1eb vdd vss tgate w=4u
 
 * charge transfer in phi2
-* Two 6u gates rather than one 12u. The kit's PMOS loses most of its conductance in a finger
-* wider than about 14u, and at 0.6 V and the slow corner the PMOS carries nearly all of it.
+* Two 6u gates, split when the tgate cell still drew one finger a device. The kit's PMOS loses most
+* of its conductance in a finger wider than about 14u, and at 0.6 V and the slow corner the PMOS carries
+* nearly all of it. The cell now fingers wide gates itself; the settle row was met with this split.
 Xsumn1 topp sumn p2 p2b vdd vss tgate w=6u
 Xsumn2 topp sumn p2 p2b vdd vss tgate w=6u
 Xsump1 topn sump p2 p2b vdd vss tgate w=6u

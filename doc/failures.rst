@@ -104,9 +104,10 @@ Timestep too small at clock edges
    eight minutes. With trtol raised back to 7, the wake run and three of five dc samples stopped with
    'timestep too small' (no node named) just as the clock began to fall, with gear and with trapezoidal
    integration alike, and larger bridge delays did not help. A gmin of 1e-11 or itl4 of 100 did not either.
-   Fix: trapezoidal integration with trtol 4, which ran through the sample that had failed, at about half the
-   cost of trtol 1. A 1 pA/V shunt (rshunt) keeps the summer's and the CMFB's floating nodes from making the
-   matrix singular.
+   Trapezoidal integration with trtol 4 ran past the point where that sample had stopped, at about half the
+   cost of trtol 1, and the decks use it. It is not a fix: 4 of 15 dc runs and the fast convert and wake runs
+   still stop, and those rows stand in the pending list. A 1 pA/V shunt (rshunt) keeps the summer's and the
+   CMFB's floating nodes from making the matrix singular.
 
 Time reversal in the co-simulation
    With trapezoidal integration ngspice rejected a few steps just after clock edges and backed up by up to
