@@ -1,5 +1,5 @@
-Quantizer testbench: summer, StrongARM, SR latch and DAC gating
-.options method=gear reltol=1e-4
+Quantizer testbench: clock generator, summer, StrongARM, SR latch and DAC gating
+.options method=gear reltol=1e-4 itl1=1000
 
 * supplies, the StrongARM and latch on their own source for power
 vvdd vdd 0 {vdd}
@@ -39,26 +39,50 @@ ru1n u1n_source u1n 1k
 ru2p u2p_source u2p 1k
 ru2n u2n_source u2n 1k
 
-* Phases. Every run starts in phi2 so the summer begins reset, and phi1 is 245 to 485 ns of
-* each 500 ns period. pc rises 5 ns before phi1 falls. With both edges together, the opening
-* input switches flipped 1.9 mV decisions at fast when the two sides' inputs were 0.2 V apart.
-* pc falls 55 ns before phi2 does, so the top reset clears the kickback of the precharge.
-vp1 p1_source 0 pulse(0 {vdd} 245n 1n 1n 239n 500n)
-vp1b p1b_source 0 pulse({vdd} 0 245n 1n 1n 239n 500n)
-vp2 p2_source 0 pulse({vdd} 0 235n 1n 1n 259n 500n)
-vp2b p2b_source 0 pulse(0 {vdd} 235n 1n 1n 259n 500n)
-vpc pc_source 0 pulse(0 {vdd} 480n 1n 1n 199n 500n)
+* Clocks from the clock generator, fed with a bench clock through 1 kohm. Every run starts in
+* phi2 so the summer begins reset. clk is high from 240 to 480 ns of each 500 ns period, so
+* phi1 is about 250 to 484 ns and the strobe rises about 3 ns before phi1 falls and stays high
+* through phi2.
+vclock clock_source 0 pulse(0 {vdd} 240n 1n 1n 239n 500n)
+rclock clock_source clk 1k
+vpd pd 0 0
+xclockgen clk pd p1 p1b p1e p1eb p2 p2b p2e p2eb pc pcb vdd vss clockgen
+
+* the integrators' switch gates on every phase, as in the clock generator's bench
+xload1 p1 vss cap_cmim w=18u l=18u
+xload1b p1b vss cap_cmim w=18u l=18u
+xload1e p1e vss cap_cmim w=18u l=18u
+xload1eb p1eb vss cap_cmim w=18u l=18u
+xload2 p2 vss cap_cmim w=18u l=18u
+xload2b p2b vss cap_cmim w=18u l=18u
+xload2e p2e vss cap_cmim w=18u l=18u
+xload2eb p2eb vss cap_cmim w=18u l=18u
+xwirepc pc vss cparasitic c=10f
+xwirepcb pcb vss cparasitic c=5f
+
 vclr clr_source 0 pwl(0 0 4600n 0 4601n {vdd} 5100n {vdd} 5101n 0)
-rp1 p1_source p1 1k
-rp1b p1b_source p1b 1k
-rp2 p2_source p2 1k
-rp2b p2b_source p2b 1k
-rpc pc_source clk 1k
 rclr clr_source clr 1k
+
+* Starting guesses: the clock generator in phi2, the latch at q = 0 and the DAC gates to match.
+* The StrongARM's precharge leaves the latch undecided, and without these ngspice fell back to gmin
+* stepping at slow and settled the latch at 0.53 V on both sides.
+.nodeset v(xclockgen.clockb)={vdd} v(xclockgen.clock)=0 v(xclockgen.enable1)=0 v(xclockgen.enable2)={vdd}
+.nodeset v(xclockgen.back1)=0 v(xclockgen.back2)={vdd} v(xclockgen.enable1b)={vdd} v(xclockgen.enable2b)=0
+.nodeset v(xclockgen.early1)=0 v(xclockgen.early2)={vdd} v(xclockgen.pre1e)={vdd} v(xclockgen.pre2e)=0
+.nodeset v(xclockgen.pre1eb)=0 v(xclockgen.pre2eb)={vdd} v(xclockgen.lead1a)={vdd} v(xclockgen.lead2a)=0
+.nodeset v(xclockgen.lead1c)={vdd} v(xclockgen.lead2c)=0 v(xclockgen.lead1b)=0 v(xclockgen.lead2b)={vdd}
+.nodeset v(xclockgen.lead1d)={vdd} v(xclockgen.lead2d)=0 v(xclockgen.late1)=0 v(xclockgen.late2)={vdd}
+.nodeset v(xclockgen.pre1)={vdd} v(xclockgen.pre2)=0 v(xclockgen.pre1b)=0 v(xclockgen.pre2b)={vdd}
+.nodeset v(xclockgen.back1a)={vdd} v(xclockgen.back2a)=0 v(xclockgen.back1c)={vdd} v(xclockgen.back2c)=0
+.nodeset v(xclockgen.prec)=0 v(xclockgen.precb)={vdd}
+.nodeset v(p1)=0 v(p1b)={vdd} v(p1e)=0 v(p1eb)={vdd} v(p2)={vdd} v(p2b)=0 v(p2e)={vdd} v(p2eb)=0
+.nodeset v(pc)={vdd} v(pcb)=0 v(q)=0 v(qb)={vdd}
+.nodeset v(xgate.nandp)={vdd} v(xgate.andp)=0 v(xgate.nandn)=0 v(xgate.andn)={vdd}
+.nodeset v(dp)=0 v(dpb)={vdd} v(dn)={vdd} v(dnb)=0
 
 * quantizer
 xsummer vinp vinn u1p u1n u2p u2n vcm outp outn p1 p1b p2 p2b vdd vss summer
-xcomparator outp outn clk strongarm_p strongarm_n vdd_comp vss strongarm
+xcomparator outp outn pc strongarm_p strongarm_n vdd_comp vss strongarm
 xlatch strongarm_n strongarm_p clr q qb vdd_comp vss srlatch
 xgate q qb p2 dp dpb dn dnb vdd vss dacgate
 
@@ -69,7 +93,7 @@ xloaddn dn vss cap_cmim w=11.5u l=11.5u
 xloaddnb dnb vss cap_cmim w=11.5u l=11.5u
 
 .control
-save v(vdd) v(clk) v(outp) v(outn) v(q) v(dp) v(dpb) v(dn) v(dnb) i(vvdd_comp)
+save v(vdd) v(pc) v(outp) v(outn) v(q) v(dp) v(dpb) v(dn) v(dnb) i(vvdd_comp)
 set failed = 0
 
 * sign cycles, then a set under clear
@@ -191,8 +215,8 @@ let strobe_fall = 1
 let strobe_rise = 1
 let settle_fall = 0
 let settle_rise = 0
-meas tran strobe_fall when v(clk)=$&level_half rise=2
-meas tran strobe_rise when v(clk)=$&level_half rise=3
+meas tran strobe_fall when v(pc)=$&level_half rise=2
+meas tran strobe_rise when v(pc)=$&level_half rise=3
 meas tran settle_fall when v(q)=$&level_low fall=1 td=900n
 meas tran settle_rise when v(q)=$&level_high rise=1 td=1400n
 let delay_fall = (settle_fall - strobe_fall)*1e9

@@ -1,15 +1,16 @@
 * Magrest macro on its bench: supplies, references, clock and output loads
 .include circuits/magrest.spice
 
-vsupply vdd 0 {vdd}
-vdsupply dvdd 0 {dvdd}
+* supplies and references ramp up in 100 ns from 0 V, where every node starts
+vsupply vdd 0 pwl(0 0 100n {vdd})
+vdsupply dvdd 0 pwl(0 0 100n {dvdd})
 
 * references with their source resistance
-vrefpsrc vrefp_src 0 0.85
+vrefpsrc vrefp_src 0 pwl(0 0 100n 0.85)
 rrefp vrefp_src vrefp 10
-vrefnsrc vrefn_src 0 0.35
+vrefnsrc vrefn_src 0 pwl(0 0 100n 0.35)
 rrefn vrefn_src vrefn 10
-vcmsrc vcm_src 0 0.6
+vcmsrc vcm_src 0 pwl(0 0 100n 0.6)
 rcm vcm_src vcm 10
 
 * 2 MHz clock, high first, 1 ns edges
@@ -58,9 +59,8 @@ clbusy busy 0 10f
 clbit bit 0 10f
 clbitv bit_valid 0 10f
 
-* XSPICE devices would tighten trtol to 1 and double the run time. With trtol 7 both gear and trapezoidal
-* integration stopped now and then with 'timestep too small' as the clock began to fall.
+* XSPICE devices would tighten trtol to 1 and double the run time. No rshunt: the transient starts from
+* uic, so the summer's and the CMFB's floating nodes need no DC path, and with the shunt the tt convert run
+* stopped with 'timestep too small' where it runs through without it.
 .options method=trap reltol=1e-3 xtrtol=4
-* The summer and the CMFB leave nodes floating in one phase; 1 pA/V to ground keeps the matrix regular.
-.options rshunt=1e12
 .save v(vdd) v(dvdd) v(xmacro.rst) v(xmacro.q) v(vinp) v(vinn) v(ready) i(vsupply) i(vdsupply) i(vrefpsrc) i(vrefnsrc) i(vcmsrc)

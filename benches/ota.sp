@@ -1,5 +1,5 @@
 Magrest first-integrator OTA, open loop at its integration-phase load
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl1=1000
 
 vdd vdd 0 {vdd}
 * own supply for the OTA under test, to read its current
@@ -45,6 +45,9 @@ vgmn gmn vcm dc 0 ac -0.5
 vshortp outgmp vcm 0
 vshortn outgmn vcm 0
 Xotagm gmp gmn outgmp outgmn vbcmgm vbcmgm ibiasgm pd pdb vdd 0 ota k=1
+
+* starting guesses, with which the operating point converges without gmin stepping
+.nodeset v(outp)=0.6 v(outn)=0.6 v(inp)=0.6 v(inn)=0.6 v(vctl)=0.3
 
 .save v(outp) v(outn) i(vshortp) i(vshortn) i(vsupply) @n.xota.xmtail.nsg13_lv_nmos[ids]
 .control

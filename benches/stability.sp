@@ -1,5 +1,5 @@
 Magrest integrator loop gains in both switch phases
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4 rshunt=1e12 itl1=1000
 
 * Each loop is rebuilt here from the integrators' cells and values with its
 * switches held in one phase, because the loops must be broken at the OTA
@@ -60,10 +60,10 @@ Xsumn1 topp sumn p2 p2b vdd vss tgate w=6u
 Xsumn2 topp sumn p2 p2b vdd vss tgate w=6u
 Xsump1 topn sump p2 p2b vdd vss tgate w=6u
 Xsump2 topn sump p2 p2b vdd vss tgate w=6u
-Xdacpp botp vref p2 p2b vdd vss tgate w=6u
-Xdacpn botp vref low high vdd vss tgate w=6u
-Xdacnn botn vref p2 p2b vdd vss tgate w=6u
-Xdacnp botn vref low high vdd vss tgate w=6u
+XMdacpp botp p2 vref vss sg13_lv_nmos w=6u l=0.13u ng=3
+XMdacpn botp high vref vdd sg13_lv_pmos w=12u l=0.13u ng=3
+XMdacnn botn p2 vref vss sg13_lv_nmos w=6u l=0.13u ng=3
+XMdacnp botn high vref vdd sg13_lv_pmos w=12u l=0.13u ng=3
 Xrstp sump outn low high vdd vss tgate w=6u
 Xrstn sumn outp low high vdd vss tgate w=6u
 vinjp gatep sump dc 0 ac {dm/2}
@@ -86,8 +86,8 @@ Xs2inp outp s2botp p2 p2b vdd vss tgate w=2u
 Xs2inn outn s2botn p2 p2b vdd vss tgate w=2u
 Xs2topp s2topp vcm p2 p2b vdd vss tgate w=2u
 Xs2topn s2topn vcm p2 p2b vdd vss tgate w=2u
-Xs2sump s2topp s2sum low high vdd vss tgate w=4u
-Xs2sumn s2topn s2sum low high vdd vss tgate w=4u
+Xs2sump s2topp s2sum p1 p1b vdd vss tgate w=4u
+Xs2sumn s2topn s2sum p1 p1b vdd vss tgate w=4u
 Xs2botp s2botp vcm p1 p1b vdd vss tgate w=2u
 Xs2botn s2botn vcm p1 p1b vdd vss tgate w=2u
 Xreadp outp vcm p1 p1b p2 p2b vdd vss summerload side=11.5u rest=23.8u
@@ -178,7 +178,10 @@ Xint2cmi vcm vcm ib10 vdd 0 loop2 ph2=0 cmi=1
 Xint2holdcmv vcm vcm ib11 vdd 0 loop2 ph2=1 cmv=1
 Xint2holdcmi vcm vcm ib12 vdd 0 loop2 ph2=1 cmi=1
 
-* starting guesses for the operating point, which fails at slow without them
+* Starting guesses for the operating point. With them and 1000 iterations, Newton converges
+* directly at every corner. Without them ngspice falls back to gmin stepping or to a transient
+* operating point, in which the 1 MH inductors never settle and the loops are linearised about
+* an output common mode near 0.42 V.
 .nodeset v(xint1.outp)=0.6 v(xint1.outn)=0.6 v(xint1.sump)=0.6 v(xint1.sumn)=0.6 v(xint1.ctlota)=0.3
 .nodeset v(xint1hold.outp)=0.6 v(xint1hold.outn)=0.6 v(xint1hold.sump)=0.6 v(xint1hold.sumn)=0.6 v(xint1hold.ctlota)=0.3
 .nodeset v(xint2.outp)=0.6 v(xint2.outn)=0.6 v(xint2.sump)=0.6 v(xint2.sumn)=0.6 v(xint2.ctlota)=0.3
@@ -193,6 +196,15 @@ Xint2holdcmi vcm vcm ib12 vdd 0 loop2 ph2=1 cmi=1
 .nodeset v(xint2holdcmi.outp)=0.6 v(xint2holdcmi.outn)=0.6 v(xint2holdcmi.sump)=0.6 v(xint2holdcmi.sumn)=0.6 v(xint2holdcmi.ctlota)=0.3
 
 .control
+* operating point of each loop
+op
+foreach name int1 int1hold int2 int2hold int1cmv int1cmi int1holdcmv int1holdcmi int2cmv int2cmi int2holdcmv int2holdcmi
+  let cm = (v(x{$name}.outp) + v(x{$name}.outn)) / 2
+  let vctl = v(x{$name}.ctlota)
+  let tail = @n.x{$name}.xota.xmtail.nsg13_lv_nmos[ids] * 1e6
+  set {$name}_op = ( "$&cm" "$&tail" "$&vctl" )
+end
+
 ac dec 40 1k 2g
 
 * differential: T = -v(y)/v(x) across the injection
@@ -222,11 +234,37 @@ let int2_pm_deg = pm_int2
 let int2_hold_pm_deg = pm_int2hold
 let int1_cm_pm_deg = min(pm_int1cm, pm_int1holdcm)
 let int2_cm_pm_deg = min(pm_int2cm, pm_int2holdcm)
+
+* each margin with its loop's output common mode, tail current and vctl
 echo "int1_pm_deg = $&int1_pm_deg"
+echo "int1_cm_v = $int1_op[1]"
+echo "int1_tail_ua = $int1_op[2]"
+echo "int1_vctl_v = $int1_op[3]"
 echo "int1_hold_pm_deg = $&int1_hold_pm_deg"
+echo "int1_hold_cm_v = $int1hold_op[1]"
+echo "int1_hold_tail_ua = $int1hold_op[2]"
+echo "int1_hold_vctl_v = $int1hold_op[3]"
 echo "int2_pm_deg = $&int2_pm_deg"
+echo "int2_cm_v = $int2_op[1]"
+echo "int2_tail_ua = $int2_op[2]"
+echo "int2_vctl_v = $int2_op[3]"
 echo "int2_hold_pm_deg = $&int2_hold_pm_deg"
+echo "int2_hold_cm_v = $int2hold_op[1]"
+echo "int2_hold_tail_ua = $int2hold_op[2]"
+echo "int2_hold_vctl_v = $int2hold_op[3]"
 echo "int1_cm_pm_deg = $&int1_cm_pm_deg"
+echo "int1_cm_loop_cm_v = $int1cmv_op[1]"
+echo "int1_cm_loop_tail_ua = $int1cmv_op[2]"
+echo "int1_cm_loop_vctl_v = $int1cmv_op[3]"
+echo "int1_hold_cm_loop_cm_v = $int1holdcmv_op[1]"
+echo "int1_hold_cm_loop_tail_ua = $int1holdcmv_op[2]"
+echo "int1_hold_cm_loop_vctl_v = $int1holdcmv_op[3]"
 echo "int2_cm_pm_deg = $&int2_cm_pm_deg"
+echo "int2_cm_loop_cm_v = $int2cmv_op[1]"
+echo "int2_cm_loop_tail_ua = $int2cmv_op[2]"
+echo "int2_cm_loop_vctl_v = $int2cmv_op[3]"
+echo "int2_hold_cm_loop_cm_v = $int2holdcmv_op[1]"
+echo "int2_hold_cm_loop_tail_ua = $int2holdcmv_op[2]"
+echo "int2_hold_cm_loop_vctl_v = $int2holdcmv_op[3]"
 .endc
 .end

@@ -4,13 +4,27 @@ Magrest first conversion after power-down release, start held high
 * pd falls at 5 us; the first conversion is at +0.3 V and the second, for the zero code, at 0 V
 vpd pd_src 0 pwl(0 {dvdd} 5u {dvdd} 5.001u 0)
 vstart start_src 0 {dvdd}
-vin vindiff 0 pwl(0 0.3 55.85u 0.3 55.86u 0)
+vin vindiff 0 pwl(0 0.3 49.85u 0.3 49.86u 0)
+
+.save v(xmacro.xmod.u1p) v(xmacro.xmod.u1n) v(xmacro.xmod.u2p) v(xmacro.xmod.u2n)
+.save v(xmacro.xmod.ib1) v(xmacro.xmod.ib2) v(xmacro.xmod.xint2.vctl)
 
 .control
-tran 10n 89.2u uic
+tran 10n 83.2u uic
+let released_at = 5u
 meas tran started when v(xmacro.rst)=0.6 fall=1
-let start_us = (started - 5u) * 1e6
+let start_us = (started - released_at) * 1e6
 echo "start_us = $&start_us"
+
+* analog wake, on the nodes that a conversion needs settled
+let bias1 = v(xmacro.xmod.ib1)
+let bias2 = v(xmacro.xmod.ib2)
+let cm1 = (v(xmacro.xmod.u1p) + v(xmacro.xmod.u1n)) / 2
+let cm2 = (v(xmacro.xmod.u2p) + v(xmacro.xmod.u2n)) / 2
+let control2 = v(xmacro.xmod.xint2.vctl)
+let final_time = started - 10n
+.include analog_wake.inc
+
 compose inputs values 0.3 0
 let decisions = 64
 .include conversions.inc

@@ -19,8 +19,8 @@ XR1n b1n vcm p2 p2b vdd vss tgate w=1u
 XR2n b2n vcm p2 p2b vdd vss tgate w=2u
 
 * Top reset, phi2. The bottom plates alone bring the top back to vcm, so this switch only
-* clears charge injection and the StrongARM's kickback. It is 4u to settle at slow within the
-* 50 ns between the end of the strobe and the end of phi2.
+* clears charge injection and the StrongARM's kickback. It is 4u to settle at slow within 50 ns,
+* although the strobe still falls only a few ns before phi2 ends.
 XRtp outp vcm p2 p2b vdd vss tgate w=4u
 XRtn outn vcm p2 p2b vdd vss tgate w=4u
 

@@ -2,7 +2,7 @@ Design review findings
 ======================
 
 The plan was reviewed before any circuit was designed, and again later from the plan and the specification
-alone. Each finding below was shown on a concrete case. The table gives the fix that went into the plan or the
+alone. A review of the first landing added RV-1 to RV-6. Each finding below was shown on a concrete case. The table gives the fix that went into the plan or the
 design and the test or run that covers it. Where that test is not built yet, the table says so and the item
 stands in ``signoff/pending``.
 
@@ -89,3 +89,68 @@ stands in ``signoff/pending``.
        A start during a conversion is ignored. N is fixed for the whole conversion.
      - The controller's cocotb cases (pulsed start during wake, osr changed while busy) are not built yet
        (``magrest:spec:logic_bench`` in ``signoff/pending``).
+   * - RV-1
+     - Whole-circuit runs stopped with 'timestep too small ... cause unrecorded' at clock edges (dc at tt
+       sample 1 at 112.9 us, fast wake at 9.6 us, fast convert at 60.1 us), so a quarter of them gave no
+       figure.
+     - high
+     - Not fixed. The stops fall within the first nanosecond of a bench clock edge or of a strobe edge and
+       were not cured by gear integration (trtol 3 to 20, maxord 1, reltol down to 1e-4, maximum step 1 to 20 ns,
+       abstol 100 pA with chgtol 0.1 pC), by ideal resistors in place of the clock generator's rppd, by a
+       controller with int_rst as its only analog output, by a 1 ns co-simulation delay, or by leaving out
+       rshunt. The loose abstol and chgtol cut the time points by three but moved the zero-input code by up to
+       86 codes, so they were rejected. The decks keep trapezoidal integration with xtrtol 4 and now ramp the
+       supplies up from 0 V.
+     - Every whole-circuit bench at every corner and sample in CI. Runs that stop leave their rows in
+       ``signoff/pending`` with the figures of the runs that completed. The attempts are in the design failure
+       notes.
+   * - RV-2
+     - The settle bench read U1 at 230 ns against U1 12 ns later, which reports about a quarter of the
+       error of a tail with a 40 ns time constant, and it never showed the outputs' excursion.
+     - high
+     - phi2 is held for 2 us in the settle bench, the final value is read at its end and the error is taken
+       against the measured step. The bench prints the final value, the step and the peak and trough of each
+       output against the OTA's swing limits, taken from a replica OTA. The kick as Cs1 meets the summing node
+       leaves that swing for 15 to 20 ns (by up to 72 mV at slow and 161 mV at fast on the schematic core),
+       and the settling row is still met because the error is read against the integrator's own final value.
+     - Bench ``settle`` at every corner, on the extracted core in both configurations. Swing: open, listed
+       as ``int1-swing``.
+   * - RV-3
+     - The comparator bench ended the strobe 55 ns before phi2 ended, but the clock generator held it for
+       the whole of phi2, so the StrongARM precharged only 6 to 12 ns before phi1 and its kickback had
+       little time to clear.
+     - medium
+     - Not fixed yet. A one-shot that ended the strobe about 100 ns into phi2 was built and taken out again:
+       with it the whole-circuit convert run at fast read -1.9 % FS instead of +0.06 %, its 440 um rppd doubled
+       Newton's iterations, and runs stopped where it fired. The comparator bench now runs from the clock
+       generator's own phases, so it checks the strobe as built.
+     - Bench ``comparator`` driven by the clock generator; bench ``clockgen`` prints the strobe's lead on
+       phi1, its width and its margin to the end of phi2. Listed as ``strobe-timing``.
+   * - RV-4
+     - The settle, stability and clockgen benches reached their operating point only through ngspice's
+       transient fallback, so the stability bench could linearise around a floating node unseen.
+     - medium
+     - Start values and proper DC paths (the stability bench's Cs2 switches had floated its top plate) let
+       the settle, stability, clockgen, comparator and OTA benches converge their operating point directly. The
+       stability bench prints each loop's output common mode, tail current and vctl beside its margin.
+     - Benches ``settle``, ``stability``, ``clockgen``, ``comparator`` and ``ota`` at every corner and
+       crossing; their logs show no gmin or source stepping.
+   * - RV-5
+     - One N = 64 conversion took about 3.8 minutes on one core at tt against the 90 s of the plan, and the
+       extracted core and the model's runs add to a CI that must stay within 45 minutes.
+     - medium
+     - The wake count went from 32 to 20 cycles (RV-6), which takes 6 us off every whole-circuit run, and
+       the first integrator's DAC switches are single devices. The integration settings that would have cut
+       the time by three were rejected for accuracy (RV-1), so the cost per conversion stays close to the
+       landed one.
+     - ``make benchmark`` prints the CPU seconds of one N = 64 conversion at each corner from the convert
+       bench; its last figures are in the README.
+   * - RV-6
+     - The 32-cycle wake count was a plan figure, not derived from the analog wake.
+     - low
+     - The wake bench measures, after pd falls, when the bias nodes, both integrators' output common mode
+       and the second CMFB's vctl last leave a 1 mV band around their level before the first reset is
+       released, sampled 10 ns before each rising clock edge. The slowest was 3.1 us (first integrator's
+       common mode, fast corner), so 20 cycles (10 us) leave a margin above three.
+     - Bench ``wake`` prints ``analog_us`` and each node's time at every corner, and ``start_us``
+       against the wake_start row.

@@ -61,6 +61,29 @@ Slewing limited by the sink current
    The higher sink current then cost gain and moved the output common mode, which 3 um sinks and cascodes and a
    one-finger vbcm diode restored.
 
+Settle bench read too early
+   The settling error was read against U1 12 ns after the 230 ns point, which reads about a quarter of the
+   error of a tail with a 40 ns time constant. Fix: phi2 is held for 2 us in that bench, the final value is
+   read at its end, and the error is taken against the measured step.
+
+Stability bench linearised at the wrong common mode
+   Cs2's switches to the second integrator's summing node were tied off in the first-integrator loop, so
+   Cs2's top plate floated in the hold phase and the operating point failed. The transient fallback never
+   settles the bench's large inductors, so the loops were linearised around 0.42 V instead of 0.60 V.
+   Fix: those switches run on phi1, with start values and itl1 = 1000, and the bench prints the output
+   common mode, tail current and vctl beside each margin.
+
+Block benches that needed gmin stepping
+   The comparator bench's latch came up metastable at slow after gmin stepping (q and qb both at 0.53 V,
+   DAC gates half on), and the clock generator's and the OTA's operating points needed gmin stepping
+   because of off transistor stacks. Fix: start values for the logic state, the latch and the OTA outputs.
+
+Bench probes lost in the core split
+   Once the first integrator's OTA, CMFB and capacitors moved into their own core, the settle bench still
+   probed xint1.vbcm and xint1.vctl, the matrix was singular and the slow run gave no figure. Fix: the
+   benches probe xint1.xcore nodes, and the swing limits come from a replica OTA, because the extracted
+   core's devices cannot be reached by name.
+
 Bias and clocks
 ---------------
 
@@ -85,6 +108,24 @@ Start-up bench that never needed the start-up circuit
    leakage. Fix: a fourth case holds the loop dead with the supply up, which at the slow corner takes 11.3 us
    without the start-up device.
 
+Layout
+------
+
+Drawn core, first DRC run
+   Thirteen errors: Metal1 minimum area on via pads of the short strips of the 0.15 um device, Metal2
+   spacing from a source drop to the gate drop on that device, and Metal4 minimum area on trunks that
+   carried one via. Fix: pads reach past short strips, the source via moved down, and trunks are at least
+   1 um long.
+
+Settling missed on the first extracted core
+   The first cut read 0.0955 % at slow on the old settle bench. The wiring put up to 290 fF on the outputs
+   and 150 fF on the summing nodes, mostly long Metal3 rails packed side by side (108 fF between outp and
+   outn). Fix: rail pitch from 0.7 to 1.4 um with an empty slot between outp and outn and between sump and
+   sumn, rows right-aligned against the trunks with the output devices at the trunk end, the rows on the
+   summing nodes next to the array, and Ci units strapped plate to plate so only the lowest unit of each
+   column needs a trunk. With the new settle bench the attempts read 0.0230, 0.0218, 0.0179 and
+   0.0155 %.
+
 Whole circuit
 -------------
 
@@ -99,15 +140,33 @@ Comparator outputs crossed
    wrong latch inputs. The StrongARM's outn falls when its inp is higher, and that must set the latch. Fix:
    outn drives the latch's active-low set.
 
-Timestep too small at clock edges
-   With XSPICE devices in the deck ngspice tightens trtol to 1, which made one N = 64 conversion take about
-   eight minutes. With trtol raised back to 7, the wake run and three of five dc samples stopped with
-   'timestep too small' (no node named) just as the clock began to fall, with gear and with trapezoidal
-   integration alike, and larger bridge delays did not help. A gmin of 1e-11 or itl4 of 100 did not either.
-   Trapezoidal integration with trtol 4 ran past the point where that sample had stopped, at about half the
-   cost of trtol 1, and the decks use it. It is not a fix: 4 of 15 dc runs and the fast convert and wake runs
-   still stop, and those rows stand in the pending list. A 1 pA/V shunt (rshunt) keeps the summer's and the
-   CMFB's floating nodes from making the matrix singular.
+Timestep too small at clock edges (open)
+   Whole-circuit runs stop with 'timestep too small ... cause unrecorded', a step cut to a few rounding
+   units of the time. The shortest reproducer is the wake bench at the fast corner of the first landing cut
+   to 12 us, with trapezoidal integration and xtrtol 4: it stops at 9.6 us after about a minute. In the
+   quiet steps before a stop the clock phases, the strobe and the latch output alternate by microvolts from
+   step to step (trapezoidal ringing on stiff logic nodes). Gear integration damps that ringing, but gear
+   runs stopped too, within the first nanosecond of a bench clock edge or of a strobe edge, with trtol 3 to
+   20, maxord 1, reltol 1e-4 and 3e-4, a maximum step of 1 to 20 ns, abstol 100 pA with chgtol 0.1 pC, and
+   without rshunt. Diagnostic decks with ideal resistors in place of the clock generator's rppd, with the
+   controller driving only int_rst into the analog part, or with a 1 ns co-simulation delay stopped the
+   same way. abstol 100 pA with chgtol 0.1 pC ran three times fewer time points than gear alone but moved
+   the zero-input code of the tt dc run by up to 86 codes (trapezoidal: 6 to 10), so that speed was not
+   taken. The cause is not found. The decks keep trapezoidal integration with xtrtol 4, and the rows whose
+   runs stop stay in the pending list.
+
+Initial time point at the fast corner
+   With gear integration the convert run at the fast corner stopped at its initial time point, because uic
+   started every node at 0 V with the supplies and references already at their full value. Fix: the
+   bench's supplies and references ramp up in 100 ns from 0 V, as they do on a board.
+
+Strobe one-shot
+   A one-shot (a 440 um rppd, a 0.6 pF MIM capacitor and an inverter chain into a NOR with the clock) ended
+   the strobe about 100 ns into phi2, so the summer's top reset would clear the StrongARM's precharge
+   kickback. In the whole circuit at the fast corner it moved the +0.2 V conversion to -1.9 % FS (landed
+   generator: +0.06 %) with runs of 8 to 17 equal decisions, the long rppd doubled Newton's iterations per
+   time point, and runs stopped where shotc ramped through its inverter's threshold. It was taken out, and
+   the strobe again falls with the clock's rising edge.
 
 Time reversal in the co-simulation
    With trapezoidal integration ngspice rejected a few steps just after clock edges and backed up by up to

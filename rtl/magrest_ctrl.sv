@@ -1,5 +1,5 @@
 // Conversion controller of the Magrest incremental ADC.
-// After power-down or reset it counts 32 clock cycles of wake time and raises ready. A start request holds the
+// After power-down or reset it counts 20 clock cycles of wake time and raises ready. A start request holds the
 // integrators in reset for two more cycles, then takes N = 64 or 256 comparator decisions, one per rising clock
 // edge, and sums them twice so that code = sum over k of (N + 1 - k) * bit[k]. pd sets a two-flop hold chain
 // asynchronously, so any pd level or pulse aborts the conversion, clears ready and stops the clock of every
@@ -22,7 +22,7 @@ module magrest_ctrl (
     output logic               int_rst
 );
 
-  localparam int WAKE_CYCLES = 32;
+  localparam int WAKE_CYCLES = 20;
   localparam int RESET_CYCLES = 2;
 
   typedef enum logic [1:0] {
