@@ -99,8 +99,8 @@ stands in ``signoff/pending``.
        abstol 100 pA with chgtol 0.1 pC), by ideal resistors in place of the clock generator's rppd, by a
        controller with int_rst as its only analog output, by a 1 ns co-simulation delay, or by leaving out
        rshunt. The loose abstol and chgtol cut the time points by three but moved the zero-input code by up to
-       86 codes, so they were rejected. The decks keep trapezoidal integration with xtrtol 4 and now ramp the
-       supplies up from 0 V.
+       86 codes, so they were rejected. The decks keep trapezoidal integration with xtrtol 4, ramp the supplies up
+       from 0 V and leave out rshunt, with which the tt convert and power runs stopped at 37.35 us.
      - Every whole-circuit bench at every corner and sample in CI. Runs that stop leave their rows in
        ``signoff/pending`` with the figures of the runs that completed. The attempts are in the design failure
        notes.
@@ -111,8 +111,9 @@ stands in ``signoff/pending``.
      - phi2 is held for 2 us in the settle bench, the final value is read at its end and the error is taken
        against the measured step. The bench prints the final value, the step and the peak and trough of each
        output against the OTA's swing limits, taken from a replica OTA. The kick as Cs1 meets the summing node
-       leaves that swing for 15 to 20 ns (by up to 72 mV at slow and 161 mV at fast on the schematic core),
-       and the settling row is still met because the error is read against the integrator's own final value.
+       leaves that swing for 15 to 20 ns (in the CI run, on the extracted core, by 26 mV at the top at slow and
+       116 mV at the bottom at fast), and the settling row is still met because the error is read against the
+       integrator's own final value.
      - Bench ``settle`` at every corner, on the extracted core in both configurations. Swing: open, listed
        as ``int1-swing``.
    * - RV-3
@@ -122,8 +123,10 @@ stands in ``signoff/pending``.
      - medium
      - Not fixed yet. A one-shot that ended the strobe about 100 ns into phi2 was built and taken out again:
        with it the whole-circuit convert run at fast read -1.9 % FS instead of +0.06 %, its 440 um rppd doubled
-       Newton's iterations, and runs stopped where it fired. The comparator bench now runs from the clock
-       generator's own phases, so it checks the strobe as built.
+       Newton's iterations, and runs stopped where it fired. MOS-only one-shots that end it 40 to 47 ns into
+       phi2 pass the clockgen and comparator benches, but the fast convert run stopped in all six versions.
+       The comparator bench now runs from the clock generator's own phases, so it checks the strobe as
+       built.
      - Bench ``comparator`` driven by the clock generator; bench ``clockgen`` prints the strobe's lead on
        phi1, its width and its margin to the end of phi2. Listed as ``strobe-timing``.
    * - RV-4
@@ -141,16 +144,20 @@ stands in ``signoff/pending``.
      - medium
      - The wake count went from 32 to 20 cycles (RV-6), which takes 6 us off every whole-circuit run, and
        the first integrator's DAC switches are single devices. The integration settings that would have cut
-       the time by three were rejected for accuracy (RV-1), so the cost per conversion stays close to the
-       landed one.
+       the time by three were rejected for accuracy (RV-1), so the cost per conversion stays near the landed
+       one: 272 CPU seconds at slow in ``make benchmark``, whose tt and fast runs stopped. The CI run took 46
+       minutes, just over the 45 (listed as ``ci-time``).
      - ``make benchmark`` prints the CPU seconds of one N = 64 conversion at each corner from the convert
        bench; its last figures are in the README.
    * - RV-6
      - The 32-cycle wake count was a plan figure, not derived from the analog wake.
      - low
-     - The wake bench measures, after pd falls, when the bias nodes, both integrators' output common mode
-       and the second CMFB's vctl last leave a 1 mV band around their level before the first reset is
-       released, sampled 10 ns before each rising clock edge. The slowest was 3.1 us (first integrator's
-       common mode, fast corner), so 20 cycles (10 us) leave a margin above three.
+     - The count is now 20 cycles (10 us). The wake bench measures, after pd falls, when the bias nodes,
+       both integrators' output common mode and the second CMFB's vctl last leave a 1 mV band around their
+       level before the first reset is released, sampled 10 ns before each rising clock edge. With gear
+       integration these settled within 3.1 us (fast) and 2.6 us (slow), which set the count. In the CI run
+       (trapezoidal) both common modes still moved by more than 1 mV at the last samples at every corner, so
+       ``analog_us`` reads the whole 11.6 us window and the margin is not shown yet (listed as
+       ``wake-analog``). The first conversion after the wake meets the wake row at every corner.
      - Bench ``wake`` prints ``analog_us`` and each node's time at every corner, and ``start_us``
        against the wake_start row.

@@ -152,8 +152,9 @@ Timestep too small at clock edges (open)
    controller driving only int_rst into the analog part, or with a 1 ns co-simulation delay stopped the
    same way. abstol 100 pA with chgtol 0.1 pC ran three times fewer time points than gear alone but moved
    the zero-input code of the tt dc run by up to 86 codes (trapezoidal: 6 to 10), so that speed was not
-   taken. The cause is not found. The decks keep trapezoidal integration with xtrtol 4, and the rows whose
-   runs stop stay in the pending list.
+   taken. The cause is not found. The decks keep trapezoidal integration with xtrtol 4 and leave out
+   rshunt, with which the tt convert and power runs stopped at 37.35 us (without it the power run completes
+   and the convert run stops at 47.35 us). The rows whose runs stop stay in the pending list.
 
 Initial time point at the fast corner
    With gear integration the convert run at the fast corner stopped at its initial time point, because uic
@@ -166,7 +167,18 @@ Strobe one-shot
    kickback. In the whole circuit at the fast corner it moved the +0.2 V conversion to -1.9 % FS (landed
    generator: +0.06 %) with runs of 8 to 17 equal decisions, the long rppd doubled Newton's iterations per
    time point, and runs stopped where shotc ramped through its inverter's threshold. It was taken out, and
-   the strobe again falls with the clock's rising edge.
+   the strobe again falls with the clock's rising edge. A second attempt ended the strobe 40 to 47 ns into
+   phi2 with MOS-only timing and a NAND that keeps the strobe's lead on phi1. A single slow ramp through a
+   gate threshold stopped the comparator bench at its crossing, so the delay was shared by four
+   long-channel stages, each into its own capacitor. The clockgen and comparator benches then passed at
+   every corner, but the whole-circuit convert run at fast stopped in all six versions tried, and slow read
+   0.120 % FS. It was not taken in.
+
+Analog wake read the whole window
+   With trapezoidal integration the wake bench's analog_us read 11.59 us at every corner: the integrators'
+   output common modes still moved by more than 1 mV between the last samples before the reset release,
+   where gear runs had them settled within 3.1 us. The first conversion after the 20-cycle wake met the wake
+   row at every corner (0.060 % FS). Not fixed: the cause of the late movement is open.
 
 Time reversal in the co-simulation
    With trapezoidal integration ngspice rejected a few steps just after clock edges and backed up by up to

@@ -27,27 +27,31 @@ D = 2·S·Vref / (N(N + 1)) with Vref = 0.5 V.
 
 ## Results
 
-Every figure below comes from `.ci/run` in a fresh clone of commit 82da255 (`signoff run signoff/magrest.toml`,
-2026-12-20), on the schematic netlists with estimated wire loads. None is from the model or an extracted layout
-yet. The run took 40 minutes on 8 cores (298 CPU-minutes). One whole-circuit run of the dc bench (wake and four
-N = 64 conversions) took 19 minutes on one core at the typical corner, so one conversion costs about 3.8
-minutes, against the 90 s that the plan allowed. The verdict of that run was SIGNOFF FAIL, because the rows that
-`signoff/pending` now lists as stopped by ngspice were not yet listed. A second `.ci/run` in a fresh clone of
-commit 7407244, with those rows listed, gave the same figures and SIGNOFF OPEN in 35 minutes (257 CPU-minutes).
-Nothing is signed off while a row stands in `signoff/pending`.
+Every figure below comes from `.ci/run` in a fresh clone of commit a4a2029 (2026-12-21), which runs
+`signoff run signoff/integrator1_core.toml` and `signoff run signoff/magrest.toml`. The first integrator's core
+(OTA, CMFB, Cs1 and Ci1) is the extracted layout in every bench that uses it; every other block is a schematic
+with estimated wire loads. None is from the model yet. Both verdicts were SIGNOFF OPEN, and nothing is signed off
+while a row stands in `signoff/pending`. The run took 46 minutes on 8 cores (314 CPU-minutes), with a
+`make benchmark` run sharing the machine for its first 27 minutes. In that benchmark one N = 64 conversion cost 272
+CPU seconds at slow; its tt and fast runs stopped in ngspice.
+
+Whole-circuit runs still stop in ngspice with 'timestep too small' near clock edges (6 of the 15 dc runs and
+the tt and fast convert runs). The design failure notes list what was tried. The tt convert run, met on the last
+landing, is among them, so `conversion_typical` is pending again.
 
 | Row | Figure | Limit | Worst | At | Status |
 |---|---|---|---|---|---|
-| conversion_typical | convert.error_pct | ≤ 0.4 % FS | 0.000 | tt | met |
-| conversion | convert.error_pct | ≤ 0.4 % FS | 0.000 | tt, slow | pending: the fast run stops in ngspice |
-| dc_error_m300 | dc.error_m300_pct | ≤ 0.4 % FS | 0.120 (11 of 15 runs) | tt, slow, fast, 5 samples | pending: 4 runs stop in ngspice |
-| dc_error_p150 | dc.error_p150_pct | ≤ 0.4 % FS | 0.060 (11 of 15 runs) | tt, slow, fast, 5 samples | pending: 4 runs stop in ngspice |
-| dc_error_p300 | dc.error_p300_pct | ≤ 0.4 % FS | 0.060 (11 of 15 runs) | tt, slow, fast, 5 samples | pending: 4 runs stop in ngspice |
-| settling | settle.error_pct | ≤ 0.02 % | 0.0049 | slow | met (schematic, not yet extracted) |
-| power | power.analog_uw | ≤ 200 uW | 83.2 | tt | met |
-| powerdown_current | powerdown.current_ua | ≤ 1 uA | 0.336 | fast | met |
-| wake | wake.error_pct | ≤ 0.4 % FS | 0.060 | tt, slow | pending: the fast run stops in ngspice |
-| wake_start | wake.start_us | ≤ 20 us | 18.10 | tt, slow | pending: the fast run stops in ngspice |
+| conversion_typical | convert.error_pct | ≤ 0.4 % FS | none | tt | pending: stops at 47.35 us, after its +0.2 V conversion read +0.2000 V |
+| conversion | convert.error_pct | ≤ 0.4 % FS | 0.000 | slow | pending: tt and fast stop |
+| dc_error_m300 | dc.error_m300_pct | ≤ 0.4 % FS | 0.060 (9 of 15 runs) | tt, slow, fast, 5 samples | pending: 6 runs stop |
+| dc_error_p150 | dc.error_p150_pct | ≤ 0.4 % FS | 0.060 (9 of 15 runs) | tt, slow, fast, 5 samples | pending: 6 runs stop |
+| dc_error_p300 | dc.error_p300_pct | ≤ 0.4 % FS | 0.060 (9 of 15 runs) | tt, slow, fast, 5 samples | pending: 6 runs stop |
+| settling | settle.error_pct | ≤ 0.02 % | 0.0156 | slow | met (core extracted, rest schematic) |
+| settling (drawn core) | settle.error_pct | ≤ 0.02 % | 0.0156 | slow | pending: switches, bias and second integrator are schematic |
+| power | power.analog_uw | ≤ 200 uW | 83.3 | tt | met |
+| powerdown_current | powerdown.current_ua | ≤ 1 uA | 0.338 | fast | met |
+| wake | wake.error_pct | ≤ 0.4 % FS | 0.060 | every corner | met |
+| wake_start | wake.start_us | ≤ 20 us | 12.10 | every corner | met |
 | int1_phase_margin | stability.int1_pm_deg | ≥ 60 deg | 91.1 | fast | met |
 | int1_hold_phase_margin | stability.int1_hold_pm_deg | ≥ 60 deg | 87.7 | fast | met |
 | int1_cm_phase_margin | stability.int1_cm_pm_deg | ≥ 45 deg | 92.3 | slow | met |
@@ -56,17 +60,18 @@ Nothing is signed off while a row stands in `signoff/pending`.
 | int2_cm_phase_margin | stability.int2_cm_pm_deg | ≥ 45 deg | 72.1 | slow | met |
 | bias_startup | startup.time_us | ≤ 5 us | 0.152 | slow | met |
 | ota1_gm | ota.gm_us | ≥ 130 uS | 157.4 | slow | met (own row) |
-| comparator_delay | comparator.delay_ns | ≤ 5 ns | 1.37 | slow | met (own row) |
+| comparator_delay | comparator.delay_ns | ≤ 5 ns | 1.25 | slow | met (own row) |
 | comparator_signs | comparator.sign_errors | 0 | 0 | every corner | met (own row) |
 | clock_nonoverlap | clockgen.nonoverlap_ns | 3 to 10 ns | 4.06 | fast | met (own row) |
 | bias_powerdown | startup.pd_na | ≤ 50 nA | 17.6 | fast | met (own row) |
 | noise, inl, dynamic_range, agreement_* | model | | | | pending: the model is not built yet |
 | logic_bench, logic_reset, flow_* | controller | | | | pending: not built yet |
 
-Rows marked as own rows are the plan's block budgets, which the project holds itself to on top of the
-specification. The DC errors are the size of the error, with the zero-input code of the same run subtracted.
-Most whole-circuit runs at the fast corner stop with 'timestep too small' in ngspice. The design failure notes
-say what was tried.
+The drawn core passes DRC (no violation) and LVS (83 devices and 18 ports match), and its extraction adds
+980 fF of wiring; it covers 69,523 um². Rows marked as own rows are the plan's block budgets, which the project
+holds itself to on top of the specification. The DC errors are the size of the error, with the zero-input code of
+the same run subtracted; that zero-input code (the offset) lies between -2.9 mV and +2.4 mV in the nine dc runs
+that completed. The block benches were also run once at the corner crossings, outside CI (doc/crossings.rst).
 
 ## Getting started
 
@@ -82,7 +87,8 @@ python3 -m pip install -r requirements.txt && make test
 ```
 
 `make convert` builds the controller for co-simulation and the drawn core's GDS, and converts +0.2 V and 0 V on
-transistors at the typical corner. It prints the decoded codes and the error. `make test` runs the decoder's tests.
+transistors at the slow corner (the typical run stops in ngspice, see above). It prints the decoded codes and the
+error. `make test` runs the decoder's and the measurements' tests.
 `make signoff` runs the whole sign-off, both configurations (`signoff run signoff/integrator1_core.toml`, then
 `signoff run signoff/magrest.toml`), which CI runs on every landing through `.ci/run`. Three targets stay outside
 CI: `make tables` generates the gm/ID and delay tables in tables/ again, at the three corners (a few minutes);
