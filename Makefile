@@ -6,7 +6,7 @@ COSIM := build/cosim/magrest_ctrl.vvp
 GDS := build/gds/integrator1_core.gds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all cosim test signoff benchmark convert tables layout layout_image clean
+.PHONY: all cosim test signoff benchmark convert tables layout layout_image crossings clean
 
 all: cosim
 
@@ -49,7 +49,6 @@ tables:
 # block benches at the corner crossings, outside CI
 CROSSINGS := slow_hot,fast_cold,fast_low,slow_bcs,fast_wcs
 
-.PHONY: crossings
 crossings:
 	status=0; for bench in ota comparator clockgen settle stability startup; do \
 	  signoff sim -j 2 signoff/crossings.toml $$bench --corner $(CROSSINGS) || status=1; \

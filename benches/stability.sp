@@ -60,8 +60,8 @@ Xsumn1 topp sumn p2 p2b vdd vss tgate w=6u
 Xsumn2 topp sumn p2 p2b vdd vss tgate w=6u
 Xsump1 topn sump p2 p2b vdd vss tgate w=6u
 Xsump2 topn sump p2 p2b vdd vss tgate w=6u
-XMdacpp botp p2 vref vss sg13_lv_nmos w=6u l=0.13u ng=3
-XMdacpn botp high vref vdd sg13_lv_pmos w=12u l=0.13u ng=3
+XMdacpn botp p2 vref vss sg13_lv_nmos w=6u l=0.13u ng=3
+XMdacpp botp high vref vdd sg13_lv_pmos w=12u l=0.13u ng=3
 XMdacnn botn p2 vref vss sg13_lv_nmos w=6u l=0.13u ng=3
 XMdacnp botn high vref vdd sg13_lv_pmos w=12u l=0.13u ng=3
 Xrstp sump outn low high vdd vss tgate w=6u

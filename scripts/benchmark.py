@@ -7,8 +7,9 @@ import sys
 import time
 from pathlib import Path
 
+import spice
+
 ROOT = Path(__file__).resolve().parent.parent
-CORNERS = ["tt", "slow", "fast"]
 CONVERSION_CYCLES = 67
 CLOCK_NS = 500
 
@@ -42,7 +43,7 @@ def main():
     print(f"convert bench: {span} us simulated; one N = 64 conversion is {conversion_us} us")
     print("corner  cpu_s  wall_s  s_per_us  s_per_conversion")
     failed = []
-    for corner in CORNERS:
+    for corner in spice.corners():
         try:
             cpu, wall = run(corner)
         except RuntimeError as error:
