@@ -145,8 +145,8 @@ stands in ``signoff/pending``.
      - The wake count went from 32 to 20 cycles (RV-6), which takes 6 us off every whole-circuit run, and
        the first integrator's DAC switches are single devices. The integration settings that would have cut
        the time by three were rejected for accuracy (RV-1), so the cost per conversion stays near the landed
-       one: 272 CPU seconds at slow in ``make benchmark``, whose tt and fast runs stopped. The CI run took 46
-       minutes, just over the 45 (listed as ``ci-time``).
+       one: 272 CPU seconds at slow in ``make benchmark``, whose tt and fast runs stopped. A CI run of the final
+       commit took 43 minutes alone on 8 cores, within the 45.
      - ``make benchmark`` prints the CPU seconds of one N = 64 conversion at each corner from the convert
        bench; its last figures are in the README.
    * - RV-6

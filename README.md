@@ -32,7 +32,8 @@ Every figure below comes from `.ci/run` in a fresh clone of commit a4a2029 (2026
 (OTA, CMFB, Cs1 and Ci1) is the extracted layout in every bench that uses it; every other block is a schematic
 with estimated wire loads. None is from the model yet. Both verdicts were SIGNOFF OPEN, and nothing is signed off
 while a row stands in `signoff/pending`. The run took 46 minutes on 8 cores (314 CPU-minutes), with a
-`make benchmark` run sharing the machine for its first 27 minutes. In that benchmark one N = 64 conversion cost 272
+`make benchmark` run sharing the machine for its first 27 minutes; a second `.ci/run` of commit 040218e, alone
+and with an empty HOME, gave SIGNOFF OPEN for both configurations in 43 minutes (304 CPU-minutes). In that benchmark one N = 64 conversion cost 272
 CPU seconds at slow; its tt and fast runs stopped in ngspice.
 
 Whole-circuit runs still stop in ngspice with 'timestep too small' near clock edges (6 of the 15 dc runs and
