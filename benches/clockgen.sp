@@ -30,7 +30,7 @@ xloadcb pcb 0 cap_cmim w=8u l=8u
 .nodeset v(xclockgen.lead1d)={vdd} v(xclockgen.lead2d)={vdd} v(xclockgen.late1)=0 v(xclockgen.late2)=0
 .nodeset v(xclockgen.pre1)={vdd} v(xclockgen.pre2)={vdd} v(xclockgen.pre1b)=0 v(xclockgen.pre2b)=0
 .nodeset v(xclockgen.back1a)={vdd} v(xclockgen.back2a)={vdd} v(xclockgen.back1c)={vdd} v(xclockgen.back2c)={vdd}
-.nodeset v(xclockgen.prec)={vdd} v(xclockgen.precb)=0
+.nodeset v(xclockgen.strobe)=0 v(xclockgen.prec)={vdd} v(xclockgen.precb)=0
 .csparam supply={vdd}
 .save v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb) v(pc) v(pcb) i(vsupply)
 
@@ -70,17 +70,22 @@ meas tran fall_d trig v(p1eb) val=$&high fall=1 td=3u targ v(p1eb) val=$&low fal
 let edge_ns = max(max(max(rise_a, fall_a), max(rise_b, fall_b)), max(max(rise_c, fall_c), max(rise_d, fall_d)))*1e9
 echo "edge_ns = $&edge_ns"
 
-* Strobe, from the sixth clock cycle: its lead on the fall of phi1, its width, and how long
-* before the end of phi2 it falls, which the summer's top reset needs to clear the kickback.
+* Strobe, from the sixth clock cycle: its lead on the fall of phi1, its width, how long after
+* the rise of phi2 it falls (the summer's top reset must be fully on when the StrongARM's
+* precharge kicks back) and how long before the end of phi2, which the top reset has to clear
+* the kickback.
 meas tran strobe_rise when v(pc)=$&half rise=1 td=3u
 meas tran strobe_fall when v(pc)=$&half fall=1 td=strobe_rise
 meas tran phase1_fall when v(p1)=$&half fall=1 td=3u
+meas tran phase2_rise when v(p2)=$&half rise=1 td=strobe_rise
 meas tran phase2_fall when v(p2)=$&half fall=1 td=strobe_fall
 let strobe_lead_ns = (phase1_fall - strobe_rise)*1e9
 let strobe_ns = (strobe_fall - strobe_rise)*1e9
+let strobe_reset_ns = (strobe_fall - phase2_rise)*1e9
 let strobe_margin_ns = (phase2_fall - strobe_fall)*1e9
 echo "strobe_lead_ns = $&strobe_lead_ns"
 echo "strobe_ns = $&strobe_ns"
+echo "strobe_reset_ns = $&strobe_reset_ns"
 echo "strobe_margin_ns = $&strobe_margin_ns"
 
 * two clock cycles running

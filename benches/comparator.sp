@@ -41,8 +41,8 @@ ru2n u2n_source u2n 1k
 
 * Clocks from the clock generator, fed with a bench clock through 1 kohm. Every run starts in
 * phi2 so the summer begins reset. clk is high from 240 to 480 ns of each 500 ns period, so
-* phi1 is about 250 to 484 ns and the strobe rises about 3 ns before phi1 falls and stays high
-* through phi2.
+* phi1 is about 250 to 484 ns; the strobe rises about 3 ns before phi1 falls and falls again
+* about 8 ns into phi2, while the summer's top reset is on.
 vclock clock_source 0 pulse(0 {vdd} 240n 1n 1n 239n 500n)
 rclock clock_source clk 1k
 vpd pd 0 0
@@ -74,9 +74,9 @@ rclr clr_source clr 1k
 .nodeset v(xclockgen.lead1d)={vdd} v(xclockgen.lead2d)=0 v(xclockgen.late1)=0 v(xclockgen.late2)={vdd}
 .nodeset v(xclockgen.pre1)={vdd} v(xclockgen.pre2)=0 v(xclockgen.pre1b)=0 v(xclockgen.pre2b)={vdd}
 .nodeset v(xclockgen.back1a)={vdd} v(xclockgen.back2a)=0 v(xclockgen.back1c)={vdd} v(xclockgen.back2c)=0
-.nodeset v(xclockgen.prec)=0 v(xclockgen.precb)={vdd}
+.nodeset v(xclockgen.strobe)=0 v(xclockgen.prec)={vdd} v(xclockgen.precb)=0
 .nodeset v(p1)=0 v(p1b)={vdd} v(p1e)=0 v(p1eb)={vdd} v(p2)={vdd} v(p2b)=0 v(p2e)={vdd} v(p2eb)=0
-.nodeset v(pc)={vdd} v(pcb)=0 v(q)=0 v(qb)={vdd}
+.nodeset v(pc)=0 v(pcb)={vdd} v(q)=0 v(qb)={vdd}
 .nodeset v(xgate.nandp)={vdd} v(xgate.andp)=0 v(xgate.nandn)=0 v(xgate.andn)={vdd}
 .nodeset v(dp)=0 v(dpb)={vdd} v(dn)={vdd} v(dnb)=0
 

@@ -60,7 +60,6 @@ clbit bit 0 10f
 clbitv bit_valid 0 10f
 
 * XSPICE devices would tighten trtol to 1 and double the run time. No rshunt: the transient starts from
-* uic, so the summer's and the CMFB's floating nodes need no DC path, and with the shunt the tt convert run
-* stopped with 'timestep too small' where it runs through without it.
+* uic, so the summer's and the CMFB's floating nodes need no DC path.
 .options method=trap reltol=1e-3 xtrtol=4
 .save v(vdd) v(dvdd) v(xmacro.rst) v(xmacro.q) v(vinp) v(vinn) v(ready) i(vsupply) i(vdsupply) i(vrefpsrc) i(vrefnsrc) i(vcmsrc)

@@ -71,10 +71,17 @@ xback2r back2a back2c vss rppd w=0.5u l=64u
 xback2c back2c vss cap_cmim w=6u l=6u
 xback2b back2c back2 vdd vss inv wn=0.5u wp=1u lp=0.2u
 
-* comparator strobe, high while clk is low
-xprec clockb prec vdd vss inv wn=1u wp=2u lp=0.2u
-xdrivec prec pc vdd vss inv wn=1u wp=3u lp=0.25u
-xpasscb clockb precb vdd vss vdd vss tgate w=0.5u
+* Comparator strobe. It rises with clk's fall, while phi1 still holds the summer, and falls once
+* the delayed copy of phi2 has risen, so the StrongARM's precharge kickback lands while the
+* summer's top reset is on, with the rest of phi2 to clear it. The NOR is sized like the gating NOR.
+xstrobe clock back2 strobe vdd vss nor2 wn=1u wp=4u
+xwirestrobe strobe vss cparasitic c=2f
+xprec strobe prec vdd vss inv wn=1u wp=2u lp=0.2u
+* A small driver: the strobe's edges take 0.2 to 0.5 ns, which keeps the StrongARM's kickback and
+* its supply current spikes down. With a driver three times larger (edges of 50 ps at fast),
+* whole-circuit runs stopped with 'timestep too small' at the strobe's edges (design failure notes).
+xdrivec prec pc vdd vss inv wn=0.3u wp=0.8u lp=0.25u
+xpasscb strobe precb vdd vss vdd vss tgate w=0.5u
 xdrivecb precb pcb vdd vss inv wn=1u wp=2u
 
 .ends clockgen

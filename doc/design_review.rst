@@ -121,14 +121,15 @@ stands in ``signoff/pending``.
        the whole of phi2, so the StrongARM precharged only 6 to 12 ns before phi1 and its kickback had
        little time to clear.
      - medium
-     - Not fixed yet. A one-shot that ended the strobe about 100 ns into phi2 was built and taken out again:
-       with it the whole-circuit convert run at fast read -1.9 % FS instead of +0.06 %, its 440 um rppd doubled
-       Newton's iterations, and runs stopped where it fired. MOS-only one-shots that end it 40 to 47 ns into
-       phi2 pass the clockgen and comparator benches, but the fast convert run stopped in all six versions.
-       The comparator bench now runs from the clock generator's own phases, so it checks the strobe as
-       built.
-     - Bench ``comparator`` driven by the clock generator; bench ``clockgen`` prints the strobe's lead on
-       phi1, its width and its margin to the end of phi2. Listed as ``strobe-timing``.
+     - The strobe is now the NOR of the clock and the clock generator's delayed copy of phi2: it rises with
+       the clock's fall, while phi1 still holds the summer, and falls once phi2 has been fully on for the
+       back delay, so the precharge kickback lands at the start of phi2 with the rest of phi2 to clear it. At
+       tt, slow and fast it lasts 8.3 to 15.3 ns, falls 2.1 to 3.9 ns after phi2 has risen and 238.9 to
+       244.0 ns before phi2 ends. Two one-shots tried before it (design failure notes) were taken out. The
+       comparator bench runs from the clock generator's own phases, so it checks the strobe as built.
+     - Bench ``clockgen`` at every corner: rows ``strobe_width`` (at least 5 ns, the comparator's allowed
+       delay), ``strobe_reset`` (at least 1 ns after phi2 rises) and ``strobe_margin`` (at least 50 ns before
+       phi2 ends). Bench ``comparator`` driven by the clock generator at every corner.
    * - RV-4
      - The settle, stability and clockgen benches reached their operating point only through ngspice's
        transient fallback, so the stability bench could linearise around a floating node unseen.
