@@ -94,16 +94,14 @@ stands in ``signoff/pending``.
        sample 1 at 112.9 us, fast wake at 9.6 us, fast convert at 60.1 us), so a quarter of them gave no
        figure.
      - high
-     - Not fixed. The stops fall within the first nanosecond of a bench clock edge or of a strobe edge and
-       were not cured by gear integration (trtol 3 to 20, maxord 1, reltol down to 1e-4, maximum step 1 to 20 ns,
-       abstol 100 pA with chgtol 0.1 pC), by ideal resistors in place of the clock generator's rppd, by a
-       controller with int_rst as its only analog output, by a 1 ns co-simulation delay, or by leaving out
-       rshunt. The loose abstol and chgtol cut the time points by three but moved the zero-input code by up to
-       86 codes, so they were rejected. The decks keep trapezoidal integration with xtrtol 4, ramp the supplies up
-       from 0 V and leave out rshunt, with which the tt convert and power runs stopped at 37.35 us.
-     - Every whole-circuit bench at every corner and sample in CI. Runs that stop leave their rows in
-       ``signoff/pending`` with the figures of the runs that completed. The attempts are in the design failure
-       notes.
+     - The stops sat on the StrongARM's strobe edges, wherever the strobe was moved, and ran through with
+       the integrators held in reset. Solver, integration method, tolerances, breakpoint spacing, reference
+       decoupling, ideal resistors for the rppd and a deck with no co-simulation all left them (design failure
+       notes). The StrongARM's tail net now has its estimated wire load (5 fF) and the strobe a smaller driver;
+       with both, the three runs that still stopped with the wire load alone ran through. One set of options
+       for every run: trapezoidal integration, xtrtol 4, no rshunt.
+     - Every whole-circuit bench at every corner and sample in CI (15 dc runs, convert, wake and power). The
+       shortest reproducer and every attempt are in the design failure notes.
    * - RV-2
      - The settle bench read U1 at 230 ns against U1 12 ns later, which reports about a quarter of the
        error of a tail with a 40 ns time constant, and it never showed the outputs' excursion.

@@ -140,21 +140,39 @@ Comparator outputs crossed
    wrong latch inputs. The StrongARM's outn falls when its inp is higher, and that must set the latch. Fix:
    outn drives the latch's active-low set.
 
-Timestep too small at clock edges (open)
-   Whole-circuit runs stop with 'timestep too small ... cause unrecorded', a step cut to a few rounding
-   units of the time. The shortest reproducer is the wake bench at the fast corner of the first landing cut
-   to 12 us, with trapezoidal integration and xtrtol 4: it stops at 9.6 us after about a minute. In the
-   quiet steps before a stop the clock phases, the strobe and the latch output alternate by microvolts from
-   step to step (trapezoidal ringing on stiff logic nodes). Gear integration damps that ringing, but gear
-   runs stopped too, within the first nanosecond of a bench clock edge or of a strobe edge, with trtol 3 to
-   20, maxord 1, reltol 1e-4 and 3e-4, a maximum step of 1 to 20 ns, abstol 100 pA with chgtol 0.1 pC, and
-   without rshunt. Diagnostic decks with ideal resistors in place of the clock generator's rppd, with the
-   controller driving only int_rst into the analog part, or with a 1 ns co-simulation delay stopped the
-   same way. abstol 100 pA with chgtol 0.1 pC ran three times fewer time points than gear alone but moved
-   the zero-input code of the tt dc run by up to 86 codes (trapezoidal: 6 to 10), so that speed was not
-   taken. The cause is not found. The decks keep trapezoidal integration with xtrtol 4 and leave out
-   rshunt, with which the tt convert and power runs stopped at 37.35 us (without it the power run completes
-   and the convert run stops at 47.35 us). The rows whose runs stop stay in the pending list.
+Timestep too small at the strobe's edges
+   Whole-circuit runs stopped with 'timestep too small ... cause unrecorded': in the CI run of 040218e, 6 of
+   the 15 dc runs and the tt and fast convert runs. Every stop looked at has the same signature: ngspice
+   reports 1212 iterations for the last time point, and the last step is 1.25e-20 s, an eighth of the
+   minimum step, so the step was cut again and again from about 100 ps without a time point accepted. The stops sit on
+   the StrongARM's strobe edges. While the strobe fell with the clock's rising edge they were 0.2 to 0.7 ns
+   into a clock edge; once the strobe ended 8 ns into phi2 (strobe fix below) they moved with it, to 8 ns
+   after the clock's fall at fast and 10 ns at tt. Runs that stop spend about twice the Newton iterations
+   of runs that go through over the same span (250,000 to 330,000 in 60 us at fast, against 160,000 to
+   170,000), so the trouble is not confined to the edge where a run stops.
+
+   Shortest reproducer: the convert deck at the fast corner of commit 5c01537, run directly in ngspice, stops
+   at 25.3506 us after about 4 minutes. Tried on it and on the fast dc decks, each at least once, and each
+   still stopping: KLU in place of Sparse 1.3 (the stop moved to 31.35 us), gear integration with KLU (6 of 6
+   runs stopped, at 2.9 to 57.9 us), gear with abstol 100 pA and xtrtol 12 (4 of 4 fast runs stopped),
+   minbreak of 1 ps and 10 ps (an identical run), itl4 of 20 and 100 (identical), gmin 1e-10 (identical),
+   5 pF of decoupling on vrefp, vrefn and vcm with 50 fF on the clock pin (3 of 6 fast runs stopped),
+   ideal resistors in place of every rppd on top of that (3 of 3 stopped), and a deck with no XSPICE device at all, the
+   controller replaced by a fixed reset (stopped at 19.86 us). The integrators held in reset for 60 us did
+   not stop in 6 runs, with or without the co-simulated controller.
+
+   Cause and fix, as far as the runs show it. The StrongARM's tail net had no wire load: it joins the tail
+   device's drain and the input pair's sources, and as the strobe switches all three are turning on or off
+   at once. The strobe's driver (1 um / 3 um) gave it edges of 80 to 110 ps at fast. Fix: the tail net gets
+   its estimated wire load, 5 fF (it joins three devices that sit apart), and the strobe a driver of
+   0.3 um / 0.8 um, whose edges of 0.23 to 0.33 ns at fast and 0.42 to 0.48 ns at slow (10 to 90 %, on the
+   StrongARM in the comparator bench's circuit) also keep its kickback and supply spikes down.
+   With the tail load alone, the three fast mismatch samples that had stopped in both 60 us runs tried
+   for each went through at half the iterations, but full-length runs still stopped in 3 of 8 (the tt and fast convert
+   runs and fast sample 1). With the smaller driver as well, those three ran through with the codes of the
+   other runs (832 and 0 for the convert runs). The comparator's delay at 1 mV grew from 1.24 to 1.31 ns at
+   slow. The decks keep trapezoidal integration with xtrtol 4 and no rshunt. The CI run of the commit that
+   holds both changes is the test of every whole-circuit run at every corner and sample.
 
 Initial time point at the fast corner
    With gear integration the convert run at the fast corner stopped at its initial time point, because uic
@@ -173,6 +191,10 @@ Strobe one-shot
    long-channel stages, each into its own capacitor. The clockgen and comparator benches then passed at
    every corner, but the whole-circuit convert run at fast stopped in all six versions tried, and slow read
    0.120 % FS. It was not taken in.
+   Third attempt, landed: the strobe is the NOR of the clock and the generator's own delayed copy of phi2
+   (back2), so no new delay element is needed. It rises with the clock's fall and falls once phi2 has been
+   fully on for the back delay, 2 to 4 ns after phi2 rises and about 240 ns before it ends, at every corner
+   and crossing (clockgen bench).
 
 Analog wake read the whole window
    With trapezoidal integration the wake bench's analog_us read 11.59 us at every corner: the integrators'
