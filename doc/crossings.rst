@@ -51,10 +51,13 @@ core included, so the settle figures are not the extracted ones.
 Results
 -------
 
-The figures below come from one ``make crossings`` run on the working tree of this session (2026-12-21). The
-clock generator and comparator rows were run again (``signoff sim signoff/crossings.toml clockgen comparator``
-at the five crossings) after the strobe one-shot was taken out, and show the generator as it stands.
-Phase margins are the lowest of their group.
+The figures below come from one ``make crossings`` run on the working tree of 2026-12-21 (before commit
+a8c36ff). The clock generator's rows were run again (``signoff sim -j 1 signoff/crossings.toml clockgen`` at
+the five crossings) once the strobe became the NOR of the clock and the delayed phi2, with the strobe's
+driver still at 1 um / 3 um; at tt, slow and fast the smaller driver that landed with it moved the strobe's
+width, reset delay and margin by at most 0.7 ns (clockgen bench). The comparator's rows were not run again
+at the crossings after the strobe change (listed as ``crossings-strobe``). Phase margins are the lowest of
+their group.
 
 .. list-table:: Figures at the crossings
    :header-rows: 1
@@ -102,26 +105,33 @@ Phase margins are the lowest of their group.
      - 5.78
      - 5.42
    * - clockgen.strobe_ns
-     - none
-     - 250.0
-     - 250.1
-     - 250.1
-     - 250.0
-     - 250.1
-   * - clockgen.strobe_margin_ns
-     - none
-     - 4.1
-     - 2.2
-     - 2.6
-     - 3.3
+     - strobe_width
+     - 14.8
+     - 8.0
+     - 9.4
+     - 12.0
+     - 11.0
+   * - clockgen.strobe_reset_ns
+     - strobe_reset
+     - 3.7
+     - 2.0
+     - 2.4
      - 3.0
+     - 2.7
+   * - clockgen.strobe_margin_ns
+     - strobe_margin
+     - 239.2
+     - 244.3
+     - 243.2
+     - 241.3
+     - 242.0
    * - clockgen.pd_na
      - none
-     - 3.6
-     - 6.1
-     - 96.4
-     - 0.2
-     - 114.8
+     - 3.8
+     - 6.6
+     - 108.1
+     - 0.3
+     - 129.4
    * - settle.error_pct
      - settling
      - 0.00013
@@ -188,6 +198,6 @@ when the DAC moves Cs1's bottom plate, leaves them by about 180 mV for 15 to 20 
 meets its row there, because the error is taken against the integrator's own final value. What the lost gain
 costs is a gain error that only the DC rows can show, and they are not run at the crossings.
 
-The clock generator's power-down current is highest at fast_wcs (115 nA), where its 0.25 um driver PMOS
-devices leak most. It is the same figure as at the fast corner. The strobe stays high for the whole of phi2
-and falls only 2 to 4 ns before it ends at every crossing, which is the open strobe-timing item.
+The clock generator's power-down current is highest at fast_wcs (129 nA, 128 nA at the fast corner), where
+its 0.25 um driver PMOS devices leak most; the strobe's NOR added about 14 nA there. The strobe lasts 8.0 to
+14.8 ns, falls 2.0 to 3.7 ns after phi2 has risen and 239 to 244 ns before phi2 ends at every crossing.

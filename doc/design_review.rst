@@ -99,9 +99,11 @@ stands in ``signoff/pending``.
        decoupling, ideal resistors for the rppd and a deck with no co-simulation all left them (design failure
        notes). The StrongARM's tail net now has its estimated wire load (5 fF) and the strobe a smaller driver;
        with both, the three runs that still stopped with the wire load alone ran through. One set of options
-       for every run: trapezoidal integration, xtrtol 4, no rshunt.
+       for every run: trapezoidal integration, xtrtol 4, no rshunt. Not closed: in the CI run of e17868b the
+       dc runs at tt samples 3 and 4 still stopped on a strobe edge; the other 13 completed.
      - Every whole-circuit bench at every corner and sample in CI (15 dc runs, convert, wake and power). The
-       shortest reproducer and every attempt are in the design failure notes.
+       dc rows stand in ``signoff/pending`` while runs stop. The shortest reproducer and every attempt are in
+       the design failure notes.
    * - RV-2
      - The settle bench read U1 at 230 ns against U1 12 ns later, which reports about a quarter of the
        error of a tail with a 40 ns time constant, and it never showed the outputs' excursion.
@@ -122,9 +124,10 @@ stands in ``signoff/pending``.
      - The strobe is now the NOR of the clock and the clock generator's delayed copy of phi2: it rises with
        the clock's fall, while phi1 still holds the summer, and falls once phi2 has been fully on for the
        back delay, so the precharge kickback lands at the start of phi2 with the rest of phi2 to clear it. At
-       tt, slow and fast it lasts 8.3 to 15.3 ns, falls 2.1 to 3.9 ns after phi2 has risen and 238.9 to
-       244.0 ns before phi2 ends. Two one-shots tried before it (design failure notes) were taken out. The
-       comparator bench runs from the clock generator's own phases, so it checks the strobe as built.
+       tt, slow and fast it lasts 8.1 to 15.2 ns, falls 2.3 to 4.5 ns after phi2 has risen and 238.2 to
+       243.8 ns before phi2 ends (``signoff sim`` of the clockgen bench on the landed generator). Two
+       one-shots tried before it (design failure notes) were taken out. The comparator bench runs from the
+       clock generator's own phases, so it checks the strobe as built.
      - Bench ``clockgen`` at every corner: rows ``strobe_width`` (at least 5 ns, the comparator's allowed
        delay), ``strobe_reset`` (at least 1 ns after phi2 rises) and ``strobe_margin`` (at least 50 ns before
        phi2 ends). Bench ``comparator`` driven by the clock generator at every corner.
@@ -144,8 +147,9 @@ stands in ``signoff/pending``.
      - The wake count went from 32 to 20 cycles (RV-6), which takes 6 us off every whole-circuit run, and
        the first integrator's DAC switches are single devices. The integration settings that would have cut
        the time by three were rejected for accuracy (RV-1), so the cost per conversion stays near the landed
-       one: 272 CPU seconds at slow in ``make benchmark``, whose tt and fast runs stopped. A CI run of the final
-       commit took 43 minutes alone on 8 cores, within the 45.
+       one: 272 CPU seconds at slow in ``make benchmark`` (commit 040218e), whose tt and fast runs stopped. A CI
+       run of 040218e took 43 minutes alone on 8 cores, within the 45. ``make benchmark`` was not run again
+       after the StrongARM changes of the next landing.
      - ``make benchmark`` prints the CPU seconds of one N = 64 conversion at each corner from the convert
        bench; its last figures are in the README.
    * - RV-6

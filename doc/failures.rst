@@ -140,7 +140,7 @@ Comparator outputs crossed
    wrong latch inputs. The StrongARM's outn falls when its inp is higher, and that must set the latch. Fix:
    outn drives the latch's active-low set.
 
-Timestep too small at the strobe's edges
+Timestep too small at the strobe's edges (partly fixed)
    Whole-circuit runs stopped with 'timestep too small ... cause unrecorded': in the CI run of 040218e, 6 of
    the 15 dc runs and the tt and fast convert runs. Every stop looked at has the same signature: ngspice
    reports 1212 iterations for the last time point, and the last step is 1.25e-20 s, an eighth of the
@@ -171,8 +171,10 @@ Timestep too small at the strobe's edges
    for each went through at half the iterations, but full-length runs still stopped in 3 of 8 (the tt and fast convert
    runs and fast sample 1). With the smaller driver as well, those three ran through with the codes of the
    other runs (832 and 0 for the convert runs). The comparator's delay at 1 mV grew from 1.24 to 1.31 ns at
-   slow. The decks keep trapezoidal integration with xtrtol 4 and no rshunt. The CI run of the commit that
-   holds both changes is the test of every whole-circuit run at every corner and sample.
+   slow. The decks keep trapezoidal integration with xtrtol 4 and no rshunt. It is not the whole cure: in
+   the CI run of e17868b the dc runs at tt samples 3 and 4 still stopped, at 37.8503 us and 2.8514 us, both on
+   a strobe edge, while the other 13 dc runs completed (the CI run of 6262a78 stopped the same two at the
+   same times, so a given build stops where it stops). The dc rows stay pending.
 
 Initial time point at the fast corner
    With gear integration the convert run at the fast corner stopped at its initial time point, because uic
