@@ -100,7 +100,8 @@ stands in ``signoff/pending``.
        notes). The StrongARM's tail net now has its estimated wire load (5 fF) and the strobe a smaller driver;
        with both, the three runs that still stopped with the wire load alone ran through. One set of options
        for every run: trapezoidal integration, xtrtol 4, no rshunt. Not closed: in the CI run of e17868b the
-       dc runs at tt samples 3 and 4 and fast sample 4 and the wake run at tt still stopped on a strobe edge.
+       dc runs at tt samples 3 and 4, slow sample 3 and fast sample 4 and the wake run at tt still stopped
+       on a strobe edge; the three convert runs completed.
      - Every whole-circuit bench at every corner and sample in CI (15 dc runs, convert, wake and power). The
        dc and wake rows stand in ``signoff/pending`` while runs stop. The shortest reproducer and every attempt are in
        the design failure notes.

@@ -172,8 +172,9 @@ Timestep too small at the strobe's edges (partly fixed)
    runs and fast sample 1). With the smaller driver as well, those three ran through with the codes of the
    other runs (832 and 0 for the convert runs). The comparator's delay at 1 mV grew from 1.24 to 1.31 ns at
    slow. The decks keep trapezoidal integration with xtrtol 4 and no rshunt. It is not the whole cure: in
-   the CI run of e17868b the dc runs at tt samples 3 and 4 and fast sample 4 still stopped (37.8503 us,
-   2.8514 us and 97.8503 us), and so did the wake run at tt (56.3606 us), each on a strobe edge (the CI run
+   the CI run of e17868b the dc runs at tt samples 3 and 4, slow sample 3 and fast sample 4 still stopped
+   (37.8503, 2.8514, 132.37 and 97.8503 us), and so did the wake run at tt (56.3606 us), each on a strobe
+   edge, while the three convert runs completed (the CI run
    of 6262a78 had stopped the same two tt dc runs at the same times before it was cut short, so a given
    build stops where it stops). The dc and wake rows stay pending.
 

@@ -39,9 +39,10 @@ CPU seconds at slow; its tt and fast runs stopped in ngspice.
 Whole-circuit runs stopped in ngspice with 'timestep too small' in that run (6 of the 15 dc runs and the tt and
 fast convert runs). The stops sit on the StrongARM's strobe edges. Commits 6262a78 and e17868b end the strobe
 early in phi2 (RV-3), give the StrongARM's tail net its wire load and the strobe a smaller driver. In the CI run
-of e17868b (still running at the end of the session, so its verdict is not recorded here) the dc runs at tt
-samples 3 and 4 and fast sample 4 and the wake run at tt stopped on a strobe edge; the dc and wake rows are
-pending. The
+of e17868b (fresh clone, empty HOME; SIGNOFF FAIL for the macro, on the wake rows alone, which were not
+pending then) the dc runs at tt samples 3 and 4, slow sample 3 and fast sample 4 and the wake run at tt
+stopped on a strobe edge, and the three convert runs completed. The dc and wake rows are now pending; no CI
+run was made of that last commit. The
 table below is still that of a4a2029 and 040218e: its figures are from the design before those changes, and
 the rows the changes touch (the comparator delay, the dc, convert and wake rows) have not been read again here.
 The design failure notes list what was tried.
