@@ -79,8 +79,8 @@ xwirestrobe strobe vss cparasitic c=2f
 xprec strobe prec vdd vss inv wn=1u wp=2u lp=0.2u
 * A small driver: the strobe's edges take 0.23 to 0.48 ns (10 to 90 %, fast to slow), which keeps
 * the StrongARM's kickback and its supply current spikes down. With a driver three times larger
-* (edges of 80 to 160 ps), whole-circuit runs stopped with 'timestep too small' at the strobe's
-* edges (design failure notes).
+* (edges of 80 to 160 ps), whole-circuit runs stopped more often with 'timestep too small' at
+* the strobe's edges (design failure notes).
 xdrivec prec pc vdd vss inv wn=0.3u wp=0.8u lp=0.25u
 xpasscb strobe precb vdd vss vdd vss tgate w=0.5u
 xdrivecb precb pcb vdd vss inv wn=1u wp=2u

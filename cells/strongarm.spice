@@ -38,8 +38,8 @@ XWop outp vss cparasitic c=3f
 XWon outn vss cparasitic c=3f
 XWxp xp vss cparasitic c=2f
 XWxn xn vss cparasitic c=2f
-* The tail net joins three separate devices. Without its wire load it was left with only the
-* junctions of devices that are all off as the strobe switches, and whole-circuit runs stopped
-* there with 'timestep too small' (design failure notes).
+* The tail net joins three separate devices, so it gets a wire load like the others. Without it,
+* whole-circuit runs stopped more often with 'timestep too small' at the strobe's edges; with it
+* some still do (design failure notes).
 XWtail tail vss cparasitic c=5f
 .ends strongarm
