@@ -29,7 +29,7 @@ signoff: cosim $(GDS)
 benchmark: cosim $(GDS)
 	$(PYTHON) scripts/benchmark.py
 
-# the slow corner, because the tt run stops in ngspice (signoff/pending)
+# the slow corner, whose convert run has completed in every CI run (whole-circuit runs can stop in ngspice)
 convert: cosim $(GDS)
 	signoff sim signoff/magrest.toml convert --corner slow
 	grep 'magrest decoded' build/signoff/magrest.sim.convert/spec/convert/slow/post.log

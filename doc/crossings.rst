@@ -52,12 +52,10 @@ Results
 -------
 
 The figures below come from one ``make crossings`` run on the working tree of 2026-12-21 (before commit
-a8c36ff). The clock generator's rows were run again (``signoff sim -j 1 signoff/crossings.toml clockgen`` at
-the five crossings) once the strobe became the NOR of the clock and the delayed phi2, with the strobe's
-driver still at 1 um / 3 um; at tt, slow and fast the smaller driver that landed with it moved the strobe's
-width, reset delay and margin by at most 0.7 ns (clockgen bench). The comparator's rows were not run again
-at the crossings after the strobe change (listed as ``crossings-strobe``). Phase margins are the lowest of
-their group.
+a8c36ff), except the comparator's and the clock generator's rows: those were run again on the circuits of commit 4a0d529,
+with the strobe as the NOR of the clock and the delayed phi2 and its smaller driver, by ``signoff sim -j 3
+signoff/crossings.toml comparator`` and ``... clockgen`` at the five crossings (2026-12-21). Phase margins
+are the lowest of their group.
 
 .. list-table:: Figures at the crossings
    :header-rows: 1
@@ -92,46 +90,46 @@ their group.
      - 0
    * - comparator.delay_ns
      - comparator_delay
-     - 1.15
-     - 0.46
-     - 0.64
-     - 1.22
-     - 0.50
+     - 1.21
+     - 0.48
+     - 0.68
+     - 1.27
+     - 0.52
    * - clockgen.nonoverlap_ns
      - clock_nonoverlap
      - 7.17
      - 3.90
-     - 4.59
+     - 4.60
      - 5.78
      - 5.42
    * - clockgen.strobe_ns
      - strobe_width
-     - 14.8
-     - 8.0
-     - 9.4
-     - 12.0
-     - 11.0
+     - 14.6
+     - 7.9
+     - 9.3
+     - 11.9
+     - 10.8
    * - clockgen.strobe_reset_ns
      - strobe_reset
-     - 3.7
-     - 2.0
-     - 2.4
-     - 3.0
+     - 4.4
+     - 2.2
      - 2.7
+     - 3.5
+     - 3.0
    * - clockgen.strobe_margin_ns
      - strobe_margin
-     - 239.2
-     - 244.3
-     - 243.2
-     - 241.3
-     - 242.0
+     - 238.6
+     - 244.1
+     - 242.9
+     - 240.8
+     - 241.7
    * - clockgen.pd_na
      - none
      - 3.8
-     - 6.6
-     - 108.1
+     - 6.4
+     - 107.0
      - 0.3
-     - 129.4
+     - 128.1
    * - settle.error_pct
      - settling
      - 0.00013

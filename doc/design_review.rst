@@ -94,17 +94,23 @@ stands in ``signoff/pending``.
        sample 1 at 112.9 us, fast wake at 9.6 us, fast convert at 60.1 us), so a quarter of them gave no
        figure.
      - high
-     - The stops sat on the StrongARM's strobe edges, wherever the strobe was moved, and ran through with
-       the integrators held in reset. Solver, integration method, tolerances, breakpoint spacing, reference
-       decoupling, ideal resistors for the rppd and a deck with no co-simulation all left them (design failure
-       notes). The StrongARM's tail net now has its estimated wire load (5 fF) and the strobe a smaller driver;
-       with both, the three runs that still stopped with the wire load alone ran through. One set of options
-       for every run: trapezoidal integration, xtrtol 4, no rshunt. Not closed: in the CI run of e17868b the
-       dc runs at tt samples 3 and 4, slow sample 3 and fast sample 4 and the wake run at tt still stopped
-       on a strobe edge; the three convert runs completed.
-     - Every whole-circuit bench at every corner and sample in CI (15 dc runs, convert, wake and power). The
-       dc and wake rows stand in ``signoff/pending`` while runs stop. The shortest reproducer and every attempt are in
-       the design failure notes.
+     - Cause found, not fixed. With the kit's PSP model wrapped to log every evaluation, the shortest
+       reproducer (dc at tt, sample 4, stopping at 2.85 us) shows the StrongARM resolving a small input with a
+       regeneration time constant of about 48 ps while the step control tried 125 ps. Near two time
+       constants the trapezoidal Newton matrix of a regenerating latch is singular; the first iteration put
+       the comparator's outputs at 60 kV, the PSP model, which has no voltage limiting, took the next ones to
+       NaN, and ngspice retried every shorter step from that NaN iterate down to the minimum step. Smaller
+       Newton overshoots recover at almost every clock edge. trtol 1, a 1e-16 C charge tolerance, gear, a
+       maximum step, a 0.1 ns bench clock edge and their pairs made the overshoots rarer or moved them, at up
+       to three times the CPU time, but none kept Newton bounded, and trtol 1 stops the slow dc run of
+       sample 1 in the supply ramp. The decks keep trapezoidal integration, xtrtol 4 and no rshunt, one set
+       for every run; trtol 1, which also removes a numerical common-mode wander of about 2 mV
+       (``wake-analog``), is the candidate for the next landing once every deck runs through with it. The StrongARM's tail wire load and smaller strobe driver
+       of the previous landing stay. The reproducer and every attempt, with its figures, are in the design
+       failure notes.
+     - Every whole-circuit bench at every corner and sample in CI (15 dc runs, convert, wake, power and
+       powerdown). The runs that stop are listed in ``signoff/pending`` as a tool limitation, with the
+       figures of the runs that completed.
    * - RV-2
      - The settle bench read U1 at 230 ns against U1 12 ns later, which reports about a quarter of the
        error of a tail with a 40 ns time constant, and it never showed the outputs' excursion.
@@ -147,10 +153,12 @@ stands in ``signoff/pending``.
      - medium
      - The wake count went from 32 to 20 cycles (RV-6), which takes 6 us off every whole-circuit run, and
        the first integrator's DAC switches are single devices. The integration settings that would have cut
-       the time by three were rejected for accuracy (RV-1), so the cost per conversion stays near the landed
-       one: 272 CPU seconds at slow in ``make benchmark`` (commit 040218e), whose tt and fast runs stopped. A CI
-       run of 040218e took 43 minutes alone on 8 cores, within the 45. ``make benchmark`` was not run again
-       after the StrongARM changes of the next landing.
+       the time by three were rejected for accuracy (RV-1), so the cost per conversion did not come down.
+       ``make benchmark`` on the circuits of commit 4a0d529 (2026-12-21, sharing the machine with other
+       simulations) gave 364, 352 and 353 CPU seconds per conversion at tt, slow and
+       fast, all three runs complete (commit 040218e: 272 at slow, its tt and fast runs stopped). A CI run of
+       040218e took 43 minutes alone on 8 cores; the CI run of e17868b took 60, over the 45 (``ci-time``).
+       trtol 1, the candidate cure for RV-1, would cost 1.7 times the CPU time of the whole-circuit runs.
      - ``make benchmark`` prints the CPU seconds of one N = 64 conversion at each corner from the convert
        bench; its last figures are in the README.
    * - RV-6

@@ -140,43 +140,60 @@ Comparator outputs crossed
    wrong latch inputs. The StrongARM's outn falls when its inp is higher, and that must set the latch. Fix:
    outn drives the latch's active-low set.
 
-Timestep too small at the strobe's edges (partly fixed)
+Timestep too small at clock edges (cause found, not fixed)
    Whole-circuit runs stopped with 'timestep too small ... cause unrecorded': in the CI run of 040218e, 6 of
-   the 15 dc runs and the tt and fast convert runs. Every stop looked at has the same signature: ngspice
-   reports 1212 iterations for the last time point, and the last step is 1.25e-20 s, an eighth of the
-   minimum step, so the step was cut again and again from about 100 ps without a time point accepted. The stops sit on
-   the StrongARM's strobe edges. While the strobe fell with the clock's rising edge they were 0.2 to 0.7 ns
-   into a clock edge; once the strobe ended 8 ns into phi2 (strobe fix below) they moved with it, to 8 ns
-   after the clock's fall at fast and 10 ns at tt. Runs that stop spend about twice the Newton iterations
-   of runs that go through over the same span (250,000 to 330,000 in 60 us at fast, against 160,000 to
-   170,000), so the trouble is not confined to the edge where a run stops.
+   the 15 dc runs and the tt and fast convert runs; in the CI run of e17868b, the dc runs at tt samples 3 and
+   4, slow sample 3 and fast sample 4 and the wake run at tt (37.8503, 2.8514, 132.37, 97.8503 and
+   56.3606 us). Every stop has the same signature: about a hundred Newton iterations for each of a dozen
+   attempts at the last time point, the step cut by eight each time from about 100 ps down to 1.25e-20 s,
+   an eighth of the minimum step. A given build stops where it stops; any numerical change moves the stop.
 
-   Shortest reproducer: the convert deck at the fast corner of commit 5c01537, run directly in ngspice, stops
-   at 25.3506 us after about 4 minutes. Tried on it and on the fast dc decks, each at least once, and each
-   still stopping: KLU in place of Sparse 1.3 (the stop moved to 31.35 us), gear integration with KLU (6 of 6
-   runs stopped, at 2.9 to 57.9 us), gear with abstol 100 pA and xtrtol 12 (4 of 4 fast runs stopped),
-   minbreak of 1 ps and 10 ps (an identical run), itl4 of 20 and 100 (identical), gmin 1e-10 (identical),
-   5 pF of decoupling on vrefp, vrefn and vcm with 50 fF on the clock pin (3 of 6 fast runs stopped),
-   ideal resistors in place of every rppd on top of that (3 of 3 stopped), and a deck with no XSPICE device at all, the
-   controller replaced by a fixed reset (stopped at 19.86 us). The integrators held in reset for 60 us did
-   not stop in 6 runs, with or without the co-simulated controller.
+   Shortest reproducer: the dc deck at tt, mismatch sample 4, as ``signoff sim signoff/magrest.toml dc
+   --corner tt`` writes it at commit 4a0d529, cut to 4 us, stops at 2.85144 us after 46 s.
 
-   Cause and fix, as far as the runs show it. The StrongARM's tail net had no wire load: it joins the tail
-   device's drain and the input pair's sources, and as the strobe switches all three are turning on or off
-   at once. The strobe's driver (1 um / 3 um) gave it edges of 80 to 110 ps at fast. Fix: the tail net gets
-   its estimated wire load, 5 fF (it joins three devices that sit apart), and the strobe a driver of
-   0.3 um / 0.8 um, whose edges of 0.23 to 0.33 ns at fast and 0.42 to 0.48 ns at slow (10 to 90 %, on the
-   StrongARM in the comparator bench's circuit) also keep its kickback and supply spikes down.
-   With the tail load alone, the three fast mismatch samples that had stopped in both 60 us runs tried
-   for each went through at half the iterations, but full-length runs still stopped in 3 of 8 (the tt and fast convert
-   runs and fast sample 1). With the smaller driver as well, those three ran through with the codes of the
-   other runs (832 and 0 for the convert runs). The comparator's delay at 1 mV grew from 1.24 to 1.31 ns at
-   slow. The decks keep trapezoidal integration with xtrtol 4 and no rshunt. It is not the whole cure: in
-   the CI run of e17868b the dc runs at tt samples 3 and 4, slow sample 3 and fast sample 4 still stopped
-   (37.8503, 2.8514, 132.37 and 97.8503 us), and so did the wake run at tt (56.3606 us), each on a strobe
-   edge, while the three convert runs completed (the CI run
-   of 6262a78 had stopped the same two tt dc runs at the same times before it was cut short, so a given
-   build stops where it stops). The dc and wake rows stay pending.
+   Cause. The reproducer was run with the kit's PSP model wrapped so that every evaluation logs its node
+   voltages (a diagnostic outside the project; the run is identical, 19,250 iterations and the same stop).
+   The StrongARM was resolving an input of a few millivolts: its latch difference grew from 6 mV to 25 mV
+   and 138 mV over two accepted steps of 64 and 82 ps, a regeneration time constant of about 48 ps. The
+   truncation-error control then tried a step of 125 ps, 2.6 time constants. Near two time constants the
+   trapezoidal Newton matrix of a regenerating latch is singular, and the first iteration put the
+   comparator's outputs (the SR latch's set and reset inputs) at +60 kV and -59 kV. The kit's compiled PSP
+   model has no voltage limiting, so the next iterations went to 1e6 V and then to NaN. ngspice starts each
+   retry at a shorter step from the last Newton iterate, not from the last accepted solution, so once that
+   iterate held NaN every retry failed as well, down to the minimum step.
+
+   Newton overshoots of this kind happen at almost every clock edge of these decks, and nearly all recover.
+   Logging the largest node voltage of every Newton attempt over the first 8 us at tt and at fast (five
+   mismatch samples each), the landed options gave 1 to 33 attempts per run above 30 V, the largest 217 V,
+   in the clock generator, the DAC drivers, the integrators' switches, the comparator's output buffers and
+   the SR latch. A stop is the rare attempt that reaches NaN. Where the first step into an edge is long, the
+   overshoot is large: across the bench clock's 1 ns linear edge nothing else moves until the threshold, so
+   ngspice doubled its step blind (0.1, 0.2, 0.4 ns) across the strobe's start and overshot by tens of
+   volts at most decisions; three of the five stops of the CI run of e17868b lay in that window.
+
+   Tried, with the same logging: trtol 1 (ngspice's own value for decks with XSPICE devices, which xtrtol 4
+   loosens) cut the attempts above 30 V to 0 to 2 per 8 us run, at 1.7 times the CPU time; but in eight
+   runs of 70 to 83 us (dc, convert and wake, three dc runs stopped by hand at about 70 us) 15 attempts went
+   above 100 V, up to 2.3 kV, about 1.3 in every hundred cycles, and none stopped; but the slow dc run of
+   sample 1 stops with it during the supply ramp, at 47.84 ns, after ngspice tried a step of 8 ns across the
+   ramp (all 21 dc, convert and wake decks run to 1 us: only that one stopped). A 0.1 ns bench clock edge
+   removed that overshoot at no cost, but with xtrtol 4, in eight runs of 24 to 30 us,
+   the attempts above 100 V came at about 2 in every hundred cycles, now at phi2's edges; with trtol 1 as well
+   they came at about 0.4 in every hundred cycles (one of 3.8 kV) in runs of 30 to 37 us. A charge tolerance of 1e-16 C did about as well
+   as trtol 1 in the 8 us screens at 1.8 to 2.2 times the time, gear integration with it better at 3 times;
+   gear alone, xtrtol 2, and a maximum step of 1 or 2 ns did not help. Earlier, before the cause was known:
+   KLU, gear with KLU, gear with abstol 100 pA and xtrtol 12, minbreak, itl4 of 20 and 100, gmin 1e-10,
+   reference decoupling, ideal resistors for the rppd and a deck with no XSPICE device each still stopped.
+   The StrongARM's tail net got its missing wire load (5 fF) and the strobe a smaller driver (edges of 0.23
+   to 0.48 ns instead of 80 to 160 ps); with those, fewer runs stopped.
+
+   Not fixed. No setting tried keeps Newton bounded: that needs the voltage limiting that the kit's PSP model
+   does not have, or a simulator that retries from the last accepted solution. The decks keep trapezoidal
+   integration, reltol 1e-3, xtrtol 4 and the 1 ns bench clock edges, and the runs that stop are listed in
+   ``signoff/pending`` as a tool limitation. trtol 1 is the candidate for the next landing, with the supply
+   ramp and the clock edges made so that no long blind step crosses them: it costs 1.7 times the CPU time,
+   makes the overshoots rarer and removes a numerical common-mode wander of about 2 mV (analog wake note
+   below), but it has not yet run every deck through.
 
 Initial time point at the fast corner
    With gear integration the convert run at the fast corner stopped at its initial time point, because uic
@@ -204,7 +221,13 @@ Analog wake read the whole window
    With trapezoidal integration the wake bench's analog_us read 11.59 us at every corner: the integrators'
    output common modes still moved by more than 1 mV between the last samples before the reset release,
    where gear runs had them settled within 3.1 us. The first conversion after the 20-cycle wake met the wake
-   row at every corner (0.060 % FS). Not fixed: the cause of the late movement is open.
+   row at every corner (0.060 % FS). Cause, found later: the movement is numerical. The wake deck at fast
+   (as signoff writes it at commit 4a0d529, cut to 17.5 us) gave the first integrator's output common mode,
+   sampled 10 ns before each rising clock edge, wandering between 0.587 and 0.591 V from 3 us after pd falls
+   to the reset release with the decks' xtrtol 4; with trtol 1, or with reltol 1e-4, it settles to 0.5837 V
+   and stays within 1 mV of it from 3.6 us on. The comparator's bit stayed low throughout, so no DAC charge
+   moves it. Not fixed: the decks keep xtrtol 4 while trtol 1 stops other runs (the timestep note above: the
+   slow dc run of sample 1 stops during the supply ramp).
 
 Time reversal in the co-simulation
    With trapezoidal integration ngspice rejected a few steps just after clock edges and backed up by up to

@@ -27,39 +27,34 @@ D = 2·S·Vref / (N(N + 1)) with Vref = 0.5 V.
 
 ## Results
 
-Every figure below comes from `.ci/run` in a fresh clone of commit a4a2029 (2026-12-21), which runs
-`signoff run signoff/integrator1_core.toml` and `signoff run signoff/magrest.toml`. The first integrator's core
-(OTA, CMFB, Cs1 and Ci1) is the extracted layout in every bench that uses it; every other block is a schematic
-with estimated wire loads. None is from the model yet. Both verdicts were SIGNOFF OPEN, and nothing is signed off
-while a row stands in `signoff/pending`. The run took 46 minutes on 8 cores (314 CPU-minutes), with a
-`make benchmark` run sharing the machine for its first 27 minutes; a second `.ci/run` of commit 040218e, alone
-and with an empty HOME, gave SIGNOFF OPEN for both configurations in 43 minutes (304 CPU-minutes). In that benchmark one N = 64 conversion cost 272
-CPU seconds at slow; its tt and fast runs stopped in ngspice.
+Every figure below comes from `.ci/run` in a fresh clone of commit e17868b (2026-12-21, empty HOME, 60 minutes on
+8 cores), which runs `signoff run signoff/integrator1_core.toml` and `signoff run signoff/magrest.toml`. The
+commits after it change only documentation, comments and `signoff/pending`, so the circuits and benches are
+those that made these figures. The first integrator's core (OTA, CMFB, Cs1 and Ci1) is the extracted layout in
+every bench that uses it; every other block is a schematic with estimated wire loads. None is from the model yet.
+The drawn core's configuration gave SIGNOFF OPEN. The macro's gave SIGNOFF FAIL in that run, because its wake
+rows were not yet in `signoff/pending`; they are now, and nothing is signed off while a row stands there.
 
-Whole-circuit runs stopped in ngspice with 'timestep too small' in that run (6 of the 15 dc runs and the tt and
-fast convert runs). The stops sit on the StrongARM's strobe edges. Commits 6262a78 and e17868b end the strobe
-early in phi2 (RV-3), give the StrongARM's tail net its wire load and the strobe a smaller driver. In the CI run
-of e17868b (fresh clone, empty HOME; SIGNOFF FAIL for the macro, on the wake rows alone, which were not
-pending then) the dc runs at tt samples 3 and 4, slow sample 3 and fast sample 4 and the wake run at tt
-stopped on a strobe edge, and the three convert runs completed. The dc and wake rows are now pending; no CI
-run was made of that last commit. The
-table below is still that of a4a2029 and 040218e: its figures are from the design before those changes, and
-the rows the changes touch (the comparator delay, the dc, convert and wake rows) have not been read again here.
-The design failure notes list what was tried.
+Five whole-circuit runs of that CI run stopped in ngspice with 'timestep too small': the dc runs at tt samples 3
+and 4, slow sample 3 and fast sample 4, and the wake run at tt. The cause is found (RV-1 in doc/design_review.rst,
+and the design failure notes): a Newton iteration overshoots at a clock edge, the kit's PSP model, which has no
+voltage limiting, takes it to NaN, and ngspice retries from that iterate until the minimum step. No simulator
+setting tried keeps Newton bounded, so these rows stand in `signoff/pending` as a tool limitation, with the
+figures of the runs that completed.
 
 | Row | Figure | Limit | Worst | At | Status |
 |---|---|---|---|---|---|
-| conversion_typical | convert.error_pct | ≤ 0.4 % FS | none | tt | pending: stops at 47.35 us, after its +0.2 V conversion read +0.2000 V |
-| conversion | convert.error_pct | ≤ 0.4 % FS | 0.000 | slow | pending: tt and fast stop |
-| dc_error_m300 | dc.error_m300_pct | ≤ 0.4 % FS | 0.060 (9 of 15 runs) | tt, slow, fast, 5 samples | pending: 6 runs stop |
-| dc_error_p150 | dc.error_p150_pct | ≤ 0.4 % FS | 0.060 (9 of 15 runs) | tt, slow, fast, 5 samples | pending: 6 runs stop |
-| dc_error_p300 | dc.error_p300_pct | ≤ 0.4 % FS | 0.060 (9 of 15 runs) | tt, slow, fast, 5 samples | pending: 6 runs stop |
+| conversion_typical | convert.error_pct | ≤ 0.4 % FS | 0.000 | tt | met |
+| conversion | convert.error_pct | ≤ 0.4 % FS | 0.000 | tt, slow, fast | met |
+| dc_error_m300 | dc.error_m300_pct | ≤ 0.4 % FS | 0.060 (11 of 15 runs) | tt, slow, fast samples | pending (tool): 4 runs stop |
+| dc_error_p150 | dc.error_p150_pct | ≤ 0.4 % FS | 0.060 (11 of 15 runs) | fast samples 1 to 3 | pending (tool): 4 runs stop |
+| dc_error_p300 | dc.error_p300_pct | ≤ 0.4 % FS | 0.120 (11 of 15 runs) | fast samples 1 and 2 | pending (tool): 4 runs stop |
 | settling | settle.error_pct | ≤ 0.02 % | 0.0156 | slow | met (core extracted, rest schematic) |
 | settling (drawn core) | settle.error_pct | ≤ 0.02 % | 0.0156 | slow | pending: switches, bias and second integrator are schematic |
-| power | power.analog_uw | ≤ 200 uW | 83.3 | tt | met |
-| powerdown_current | powerdown.current_ua | ≤ 1 uA | 0.338 | fast | met |
-| wake | wake.error_pct | ≤ 0.4 % FS | 0.060 | every corner | met |
-| wake_start | wake.start_us | ≤ 20 us | 12.10 | every corner | met |
+| power | power.analog_uw | ≤ 200 uW | 83.4 | tt | met |
+| powerdown_current | powerdown.current_ua | ≤ 1 uA | 0.351 | fast | met |
+| wake | wake.error_pct | ≤ 0.4 % FS | 0.060 (2 of 3 runs) | slow, fast | pending (tool): the tt run stops |
+| wake_start | wake.start_us | ≤ 20 us | 12.10 (2 of 3 runs) | slow, fast | pending (tool): the tt run stops |
 | int1_phase_margin | stability.int1_pm_deg | ≥ 60 deg | 91.1 | fast | met |
 | int1_hold_phase_margin | stability.int1_hold_pm_deg | ≥ 60 deg | 87.7 | fast | met |
 | int1_cm_phase_margin | stability.int1_cm_pm_deg | ≥ 45 deg | 92.3 | slow | met |
@@ -68,9 +63,12 @@ The design failure notes list what was tried.
 | int2_cm_phase_margin | stability.int2_cm_pm_deg | ≥ 45 deg | 72.1 | slow | met |
 | bias_startup | startup.time_us | ≤ 5 us | 0.152 | slow | met |
 | ota1_gm | ota.gm_us | ≥ 130 uS | 157.4 | slow | met (own row) |
-| comparator_delay | comparator.delay_ns | ≤ 5 ns | 1.25 | slow | met (own row) |
+| comparator_delay | comparator.delay_ns | ≤ 5 ns | 1.31 | slow | met (own row) |
 | comparator_signs | comparator.sign_errors | 0 | 0 | every corner | met (own row) |
 | clock_nonoverlap | clockgen.nonoverlap_ns | 3 to 10 ns | 4.06 | fast | met (own row) |
+| strobe_width | clockgen.strobe_ns | ≥ 5 ns | 8.14 | fast | met (own row) |
+| strobe_reset | clockgen.strobe_reset_ns | ≥ 1 ns | 2.28 | fast | met (own row) |
+| strobe_margin | clockgen.strobe_margin_ns | ≥ 50 ns | 238.2 | slow | met (own row) |
 | bias_powerdown | startup.pd_na | ≤ 50 nA | 17.6 | fast | met (own row) |
 | noise, inl, dynamic_range, agreement_* | model | | | | pending: the model is not built yet |
 | logic_bench, logic_reset, flow_* | controller | | | | pending: not built yet |
@@ -78,8 +76,10 @@ The design failure notes list what was tried.
 The drawn core passes DRC (no violation) and LVS (83 devices and 18 ports match), and its extraction adds
 980 fF of wiring; it covers 69,523 um². Rows marked as own rows are the plan's block budgets, which the project
 holds itself to on top of the specification. The DC errors are the size of the error, with the zero-input code of
-the same run subtracted; that zero-input code (the offset) lies between -2.9 mV and +2.4 mV in the nine dc runs
-that completed. The block benches were also run once at the corner crossings, outside CI (doc/crossings.rst).
+the same run subtracted; that zero-input code (the offset) lies between -4.3 mV and +2.9 mV in the eleven dc runs
+that completed. The wake bench's analog settling (analog_us) read 9.59 us at slow and 11.59 us at fast, near or at
+the whole 11.6 us window that it samples (listed as `wake-analog`). The block benches were also run at the corner crossings,
+outside CI (doc/crossings.rst).
 
 ## Getting started
 
@@ -95,13 +95,15 @@ python3 -m pip install -r requirements.txt && make test
 ```
 
 `make convert` builds the controller for co-simulation and the drawn core's GDS, and converts +0.2 V and 0 V on
-transistors at the slow corner (the typical run stops in ngspice, see above). It prints the decoded codes and the
+transistors at the slow corner, whose convert run has completed in every CI run (runs can stop in ngspice, see
+above). It prints the decoded codes and the
 error. `make test` runs the decoder's and the measurements' tests.
 `make signoff` runs the whole sign-off, both configurations (`signoff run signoff/integrator1_core.toml`, then
 `signoff run signoff/magrest.toml`), which CI runs on every landing through `.ci/run`. Three targets stay outside
 CI: `make tables` generates the gm/ID and delay tables in tables/ again, at the three corners (a few minutes);
 `make crossings` runs each block's shortest bench at the corner crossings (about half an hour); `make benchmark`
-prints the CPU seconds of one N = 64 conversion at each corner, from the convert bench (about half an hour).
+prints the CPU seconds of one N = 64 conversion at each corner, from the convert bench (about 45 minutes;
+on the circuits of commit 4a0d529 it gave 364, 352 and 353 s at tt, slow and fast).
 `make layout` draws the first integrator's core into build/gds/ with KLayout, and `make layout_image` renders its
 picture into doc/.
 
