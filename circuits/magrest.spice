@@ -5,7 +5,13 @@
 + code16 code15 code14 code13 code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 + valid ready busy bit bit_valid vdd dvdd vss
 
-xmod vinp vinn vrefp vrefn vcm clk pd rst rstb q vdd vss modulator
+xmod vinp vinn vrefp vrefn vcm clk pd_vdd rst rstb q vdd vss modulator
+
+* power-down into the vdd domain
+* pd and the reset come from the dvdd domain. Where dvdd is below vdd, the PMOS gates they drive sit
+* below their supply and leak several microamps at the fast corner, so both are shifted to vdd here.
+xpdshift pd pdshift pdshiftb dvdd vdd vss levelshift
+xpddrive pd_vdd pdshiftb vdd vss sg13g2_inv_2
 
 * controller inputs
 xbitbuf qbuf q dvdd vss sg13g2_buf_1
@@ -26,6 +32,7 @@ aout [dcode16 dcode15 dcode14 dcode13 dcode12 dcode11 dcode10 dcode9 dcode8 dcod
 .model to_pins dac_bridge out_low=0 out_high={dvdd} t_rise=200p t_fall=200p
 
 * integrator reset drive: the switch gates of both integrators and the latch clear
-xrst rst nint_rst dvdd vss sg13g2_buf_4
-xrstb rstb nint_rst dvdd vss sg13g2_inv_4
+xrstshift nint_rst rstshift rstshiftb dvdd vdd vss levelshift
+xrst rst rstshiftb vdd vss sg13g2_inv_4
+xrstb rstb rstshift vdd vss sg13g2_inv_4
 .ends magrest
