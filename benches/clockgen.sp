@@ -56,6 +56,27 @@ meas tran lead_b trig v(p2e) val=$&half fall=1 td=3u targ v(p2) val=$&half fall=
 let early_ns = min(lead_a, lead_b)*1e9
 echo "early_ns = $&early_ns"
 
+* Each top plate leaves its summing node on the main phase and goes to vcm on the other early
+* phase (p2 then p1e in the first integrator, p1 then p2e in the second). We preset the crossing
+* times to -1 and print the gaps only when all four crossings were found.
+let top1_open = -1
+let top1_reset = -1
+let top2_open = -1
+let top2_reset = -1
+meas tran top1_open when v(p2)=$&half fall=1 td=3u
+meas tran top1_reset when v(p1e)=$&half rise=1 td=3u
+meas tran top2_open when v(p1)=$&half fall=1 td=3u
+meas tran top2_reset when v(p2e)=$&half rise=1 td=3u
+compose crossings values $&top1_open $&top1_reset $&top2_open $&top2_reset
+if vecmin(crossings) > 0
+  let gap_p2_p1e_ns = (top1_reset - top1_open)*1e9
+  let gap_p1_p2e_ns = (top2_reset - top2_open)*1e9
+  echo "gap_p2_p1e_ns = $&gap_p2_p1e_ns"
+  echo "gap_p1_p2e_ns = $&gap_p1_p2e_ns"
+else
+  echo "error: a phase did not cross mid-supply for the top-plate gaps"
+end
+
 * slowest edge, 10 to 90%
 let low = 0.1*supply
 let high = 0.9*supply

@@ -2,6 +2,12 @@ Magrest first integrator settling for its largest step
 .include ../circuits/integrator1.spice
 .include ../circuits/integrator2.spice
 
+* The core's neighbours. A configuration that lists these cells replaces them with its own.
+.include ../cells/tgate.spice
+.include ../cells/bias.spice
+.include ../cells/ota.spice
+.include ../cells/cmfb.spice
+
 .options method=gear reltol=1e-5 itl1=1000 rshunt=1e12
 
 * summer plate as a load: reads u in phi1, reset to vcm in phi2
