@@ -3,7 +3,7 @@
 * last sample that lies more than 1 mV off its sample at final_time. Prints wake_NAME_us and analog_us.
 let tolerance = 1m
 let analog_us = 0
-foreach name bias1 bias2 cm1 cm2 control2
+foreach name bias1 bias2 cm1 cm2 control1 control2
   let level = 0
   meas tran level find {$name} at=$&final_time
   let settled = released_at

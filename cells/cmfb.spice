@@ -1,16 +1,16 @@
 * Switched-capacitor common-mode feedback
 .subckt cmfb outp outn vcm vbcm vctl p1 p1b p2 p2b vdd vss
 
-* Initial voltages hold vcm - vbcm at tt, so a transient run with uic
-* starts near the settled level. They are ignored once an operating point is solved.
+* The capacitors have no start values. A whole-circuit run from uic then starts
+* them discharged, as the chip does after a long power-down.
 
 * sense capacitors
-XCsensep outp vctl cap_cmim w=5.6u l=5.6u ic=0.34
-XCsensen outn vctl cap_cmim w=5.6u l=5.6u ic=0.34
+XCsensep outp vctl cap_cmim w=5.6u l=5.6u
+XCsensen outn vctl cap_cmim w=5.6u l=5.6u
 
 * set a: charged in phi1, across the outputs in phi2
-XCap topap botap cap_cmim w=5.6u l=5.6u ic=0.34
-XCan topan botan cap_cmim w=5.6u l=5.6u ic=0.34
+XCap topap botap cap_cmim w=5.6u l=5.6u
+XCan topan botan cap_cmim w=5.6u l=5.6u
 XMa1n topap p1 vcm vss sg13_lv_nmos w=0.5u l=0.13u
 XMa1p topap p1b vcm vdd sg13_lv_pmos w=1u l=0.13u
 XMa2n topan p1 vcm vss sg13_lv_nmos w=0.5u l=0.13u
@@ -29,8 +29,8 @@ XMa8n botan p2 vctl vss sg13_lv_nmos w=0.5u l=0.13u
 XMa8p botan p2b vctl vdd sg13_lv_pmos w=1u l=0.13u
 
 * set b: charged in phi2, across the outputs in phi1
-XCbp topbp botbp cap_cmim w=5.6u l=5.6u ic=0.34
-XCbn topbn botbn cap_cmim w=5.6u l=5.6u ic=0.34
+XCbp topbp botbp cap_cmim w=5.6u l=5.6u
+XCbn topbn botbn cap_cmim w=5.6u l=5.6u
 XMb1n topbp p2 vcm vss sg13_lv_nmos w=0.5u l=0.13u
 XMb1p topbp p2b vcm vdd sg13_lv_pmos w=1u l=0.13u
 XMb2n topbn p2 vcm vss sg13_lv_nmos w=0.5u l=0.13u

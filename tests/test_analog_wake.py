@@ -25,6 +25,7 @@ def test_known_settling_times(tmp_path):
     assert figures["wake_bias2_us"] == 0
     assert figures["wake_cm1_us"] == pytest.approx(2.09)
     assert figures["wake_cm2_us"] == pytest.approx(4.09)
+    assert figures["wake_control1_us"] == pytest.approx(3.09)
     assert figures["wake_control2_us"] == 0
     assert figures["analog_us"] == pytest.approx(4.09)
 
