@@ -6,7 +6,7 @@ COSIM := build/cosim/magrest_ctrl.vvp
 GDS := build/gds/integrator1_core.gds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all cosim test signoff benchmark convert tables layout layout_image crossings clean
+.PHONY: all cosim test signoff benchmark convert tables layout layout_image crossings wake-cmfb population clean
 
 all: cosim
 
@@ -29,7 +29,7 @@ signoff: cosim $(GDS)
 benchmark: cosim $(GDS)
 	$(PYTHON) scripts/benchmark.py
 
-# the slow corner, whose convert run has completed in every CI run (whole-circuit runs can stop in ngspice)
+# the main job: one conversion on transistors at the slow corner
 convert: cosim $(GDS)
 	signoff sim signoff/magrest.toml convert --corner slow
 	grep 'magrest decoded' build/signoff/magrest.sim.convert/spec/convert/slow/post.log
@@ -51,8 +51,20 @@ CROSSINGS := slow_hot,fast_cold,fast_low,slow_bcs,fast_wcs
 
 crossings:
 	status=0; for bench in ota comparator clockgen settle stability startup; do \
-	  signoff sim -j 2 signoff/crossings.toml $$bench --corner $(CROSSINGS) || status=1; \
+	  signoff sim -j 2 sweeps/crossings.toml $$bench --corner $(CROSSINGS) || status=1; \
 	done; exit $$status
+
+# Whole-circuit runs near full scale outside CI: nominal devices, then two mismatch draws that CI
+# does not make, at each corner. Every run must complete; the decoded codes are recorded.
+population: cosim $(GDS)
+	status=0; \
+	signoff sim -j 3 sweeps/whole_circuit.toml extremes --corner tt,slow,fast --samples 0 --out build/population/nominal || status=1; \
+	signoff sim -j 6 sweeps/whole_circuit.toml extremes --corner tt,slow,fast --samples 2 --seed 7 --out build/population/mismatch || status=1; \
+	exit $$status
+
+# wake with the CMFB capacitors 0.3 V above their settled charge, outside CI
+wake-cmfb: cosim $(GDS)
+	signoff sim -j 3 sweeps/whole_circuit.toml wake_cmfb --corner tt,slow,fast --out build/wake_cmfb
 
 clean:
 	rm -rf build

@@ -10,5 +10,6 @@ tran 10n 78.6u uic
 compose inputs values 0.2 0
 let decisions = 64
 .include conversions.inc
+rusage traniter tranpoints accept rejected
 .endc
 .end

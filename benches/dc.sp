@@ -12,5 +12,6 @@ tran 10n 145.6u uic
 compose inputs values 0 (-0.3) 0.15 0.3
 let decisions = 64
 .include conversions.inc
+rusage traniter tranpoints accept rejected
 .endc
 .end

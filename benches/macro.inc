@@ -1,20 +1,26 @@
 * Magrest macro on its bench: supplies, references, clock and output loads
 .include circuits/magrest.spice
 
-* supplies and references ramp up in 100 ns from 0 V, where every node starts
-vsupply vdd 0 pwl(0 0 100n {vdd})
-vdsupply dvdd 0 pwl(0 0 100n {dvdd})
+* Supplies and references ramp up in 100 ns from 0 V, where every node starts. Each ramp is
+* ten straight pieces: a corner every 10 ns cuts the time step there, so ngspice cannot step
+* blind across the point where the bias and the logic turn on (design failure notes).
+vsupply vdd 0 pwl(0 0 10n {0.1*vdd} 20n {0.2*vdd} 30n {0.3*vdd} 40n {0.4*vdd} 50n {0.5*vdd}
++ 60n {0.6*vdd} 70n {0.7*vdd} 80n {0.8*vdd} 90n {0.9*vdd} 100n {vdd})
+vdsupply dvdd 0 pwl(0 0 10n {0.1*dvdd} 20n {0.2*dvdd} 30n {0.3*dvdd} 40n {0.4*dvdd} 50n {0.5*dvdd}
++ 60n {0.6*dvdd} 70n {0.7*dvdd} 80n {0.8*dvdd} 90n {0.9*dvdd} 100n {dvdd})
 
 * references with their source resistance
-vrefpsrc vrefp_src 0 pwl(0 0 100n 0.85)
+vrefpsrc vrefp_src 0 pwl(0 0 10n 0.085 20n 0.17 30n 0.255 40n 0.34 50n 0.425 60n 0.51 70n 0.595 80n 0.68 90n 0.765 100n 0.85)
 rrefp vrefp_src vrefp 10
-vrefnsrc vrefn_src 0 pwl(0 0 100n 0.35)
+vrefnsrc vrefn_src 0 pwl(0 0 10n 0.035 20n 0.07 30n 0.105 40n 0.14 50n 0.175 60n 0.21 70n 0.245 80n 0.28 90n 0.315 100n 0.35)
 rrefn vrefn_src vrefn 10
-vcmsrc vcm_src 0 pwl(0 0 100n 0.6)
+vcmsrc vcm_src 0 pwl(0 0 10n 0.06 20n 0.12 30n 0.18 40n 0.24 50n 0.3 60n 0.36 70n 0.42 80n 0.48 90n 0.54 100n 0.6)
 rcm vcm_src vcm 10
 
-* 2 MHz clock, high first, 1 ns edges
-vclock clk_src 0 pulse(0 {vdd} 100n 1n 1n 249n 500n)
+* 2 MHz clock, high first. The 0.1 ns edges keep the 50 % points of a 1 ns edge at 100.5 ns and
+* 350.5 ns. Across a 1 ns straight edge ngspice doubled its step blind until the clock generator's
+* threshold and overshot in Newton at the strobe's start.
+vclock clk_src 0 pulse(0 {vdd} 100.45n 0.1n 0.1n 249.9n 500n)
 rclock clk_src clk 100
 
 * control pins
@@ -59,7 +65,10 @@ clbusy busy 0 10f
 clbit bit 0 10f
 clbitv bit_valid 0 10f
 
-* XSPICE devices would tighten trtol to 1 and double the run time. No rshunt: the transient starts from
-* uic, so the summer's and the CMFB's floating nodes need no DC path.
-.options method=trap reltol=1e-3 xtrtol=4
+* A truncation-error tolerance of 1 keeps the step control from stepping across a regenerating latch,
+* where the trapezoidal update is singular and Newton overshoots into the kit's MOS model, which has no
+* voltage limiting (design failure notes). With XSPICE devices in the deck ngspice takes it from xtrtol
+* and ignores trtol. No rshunt: the transient starts from uic, so the summer's and the CMFB's floating
+* nodes need no DC path.
+.options method=trap reltol=1e-3 xtrtol=1
 .save v(vdd) v(dvdd) v(xmacro.rst) v(xmacro.q) v(vinp) v(vinn) v(ready) i(vsupply) i(vdsupply) i(vrefpsrc) i(vrefnsrc) i(vcmsrc)

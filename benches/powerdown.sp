@@ -14,5 +14,6 @@ meas tran refn avg i(vrefnsrc) from=10u to=20u
 meas tran common avg i(vcmsrc) from=10u to=20u
 let current_ua = (abs(analog) + abs(logic) + abs(refp) + abs(refn) + abs(common)) * 1e6
 echo "current_ua = $&current_ua"
+rusage traniter tranpoints accept rejected
 .endc
 .end

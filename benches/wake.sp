@@ -7,7 +7,7 @@ vstart start_src 0 {dvdd}
 vin vindiff 0 pwl(0 0.3 49.85u 0.3 49.86u 0)
 
 .save v(xmacro.xmod.u1p) v(xmacro.xmod.u1n) v(xmacro.xmod.u2p) v(xmacro.xmod.u2n)
-.save v(xmacro.xmod.ib1) v(xmacro.xmod.ib2) v(xmacro.xmod.xint2.vctl)
+.save v(xmacro.xmod.ib1) v(xmacro.xmod.ib2) v(xmacro.xmod.xint1.xcore.vctl) v(xmacro.xmod.xint2.vctl)
 
 .control
 tran 10n 83.2u uic
@@ -21,6 +21,7 @@ let bias1 = v(xmacro.xmod.ib1)
 let bias2 = v(xmacro.xmod.ib2)
 let cm1 = (v(xmacro.xmod.u1p) + v(xmacro.xmod.u1n)) / 2
 let cm2 = (v(xmacro.xmod.u2p) + v(xmacro.xmod.u2n)) / 2
+let control1 = v(xmacro.xmod.xint1.xcore.vctl)
 let control2 = v(xmacro.xmod.xint2.vctl)
 let final_time = started - 10n
 .include analog_wake.inc
@@ -28,5 +29,6 @@ let final_time = started - 10n
 compose inputs values 0.3 0
 let decisions = 64
 .include conversions.inc
+rusage traniter tranpoints accept rejected
 .endc
 .end

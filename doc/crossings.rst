@@ -8,10 +8,11 @@ supply, and the passives can lean the other way from the transistors. We run eac
 at those crossings, outside CI, with ``make crossings``. For each of the benches ota, comparator, clockgen,
 settle, stability and startup it runs::
 
-    signoff sim -j 2 signoff/crossings.toml BENCH --corner slow_hot,fast_cold,fast_low,slow_bcs,fast_wcs
+    signoff sim -j 2 sweeps/crossings.toml BENCH --corner slow_hot,fast_cold,fast_low,slow_bcs,fast_wcs
 
-``signoff/crossings.toml`` has its own corners and no rows, and CI never reads it. Each figure is read against
-the row of the same figure in the main configuration. Every block is a schematic here, the first-integrator
+``sweeps/crossings.toml`` has its own corners and no rows. CI never reads it, because it runs only the
+configurations in ``signoff/``. Each figure is read against the row of the same figure in the main
+configuration. Every block is a schematic here, the first-integrator
 core included, so the settle figures are not the extracted ones.
 
 .. list-table:: Crossings
@@ -54,8 +55,10 @@ Results
 The figures below come from one ``make crossings`` run on the working tree of 2026-12-21 (before commit
 a8c36ff), except the comparator's and the clock generator's rows: those were run again on the circuits of commit 4a0d529,
 with the strobe as the NOR of the clock and the delayed phi2 and its smaller driver, by ``signoff sim -j 3
-signoff/crossings.toml comparator`` and ``... clockgen`` at the five crossings (2026-12-21). Phase margins
-are the lowest of their group.
+sweeps/crossings.toml comparator`` and ``... clockgen`` at the five crossings (2026-12-21). The two top-plate
+gaps of the clock generator were added to its bench later, and come from one more ``signoff sim -j 2
+sweeps/crossings.toml clockgen`` run at the five crossings on the same clock generator (2026-12-21), which
+gave the table's other clock generator figures again. Phase margins are the lowest of their group.
 
 .. list-table:: Figures at the crossings
    :header-rows: 1
@@ -102,6 +105,20 @@ are the lowest of their group.
      - 4.60
      - 5.78
      - 5.42
+   * - clockgen.gap_p2_p1e_ns
+     - int1_top_gap
+     - 4.40
+     - 2.17
+     - 2.69
+     - 3.63
+     - 2.87
+   * - clockgen.gap_p1_p2e_ns
+     - int2_top_gap
+     - 4.06
+     - 2.03
+     - 2.50
+     - 3.32
+     - 2.70
    * - clockgen.strobe_ns
      - strobe_width
      - 14.6
@@ -180,9 +197,10 @@ are the lowest of their group.
      - 0.02
      - 17.6
 
-Every row holds at every crossing. Every log shows an operating point that converged directly, with no gmin
-or source stepping and no transient operating point, except startup's, whose transient starts from 0 V by
-design.
+Every row holds at every crossing. No log shows a transient operating point, except startup's, whose
+transient starts from 0 V by design. The stability bench reaches its operating points through dynamic gmin
+stepping at tt (its log of 2026-12-21 on the circuits of commit 5cc36f5), and its crossing logs were not read
+again for that.
 
 The settle bench takes the OTA's swing from a replica of the first OTA on its own bias block. An output may
 rise to its folding node less the PMOS cascode's saturation voltage and fall to its sink's drain plus the
@@ -196,6 +214,11 @@ when the DAC moves Cs1's bottom plate, leaves them by about 180 mV for 15 to 20 
 meets its row there, because the error is taken against the integrator's own final value. What the lost gain
 costs is a gain error that only the DC rows can show, and they are not run at the crossings.
 
+Each integrator's top plates leave the summing node when its main phase falls and go to vcm when the other
+early phase rises (p2 then p1e in the first integrator, p1 then p2e in the second). Both gaps are shortest at
+fast_cold, 2.17 and 2.03 ns at mid-supply, against the 1 ns that their rows ask for. The slowest phase edge of
+the bench (10 to 90 %) reads 1.12 ns at slow_hot, where the gaps are 4.40 and 4.06 ns.
+
 The clock generator's power-down current is highest at fast_wcs (129 nA, 128 nA at the fast corner), where
-its 0.25 um driver PMOS devices leak most; the strobe's NOR added about 14 nA there. The strobe lasts 8.0 to
-14.8 ns, falls 2.0 to 3.7 ns after phi2 has risen and 239 to 244 ns before phi2 ends at every crossing.
+its 0.25 um driver PMOS devices leak most; the strobe's NOR added about 14 nA there. The strobe lasts 7.9 to
+14.6 ns, falls 2.2 to 4.4 ns after phi2 has risen and 238.6 to 244.1 ns before phi2 ends at every crossing.

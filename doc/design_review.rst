@@ -2,7 +2,7 @@ Design review findings
 ======================
 
 The plan was reviewed before any circuit was designed, and again later from the plan and the specification
-alone. A review of the first landing added RV-1 to RV-6. Each finding below was shown on a concrete case. The table gives the fix that went into the plan or the
+alone. A review of the first landing added RV-1 to RV-6, and a review of commit 5cc36f5 added RV-7 to RV-9. Each finding below was shown on a concrete case. The table gives the fix that went into the plan or the
 design and the test or run that covers it. Where that test is not built yet, the table says so and the item
 stands in ``signoff/pending``.
 
@@ -94,23 +94,13 @@ stands in ``signoff/pending``.
        sample 1 at 112.9 us, fast wake at 9.6 us, fast convert at 60.1 us), so a quarter of them gave no
        figure.
      - high
-     - Cause found, not fixed. With the kit's PSP model wrapped to log every evaluation, the shortest
-       reproducer (dc at tt, sample 4, stopping at 2.85 us) shows the StrongARM resolving a small input with a
-       regeneration time constant of about 48 ps while the step control tried 125 ps. Near two time
-       constants the trapezoidal Newton matrix of a regenerating latch is singular; the first iteration put
-       the comparator's outputs at 60 kV, the PSP model, which has no voltage limiting, took the next ones to
-       NaN, and ngspice retried every shorter step from that NaN iterate down to the minimum step. Smaller
-       Newton overshoots recover at almost every clock edge. trtol 1, a 1e-16 C charge tolerance, gear, a
-       maximum step, a 0.1 ns bench clock edge and their pairs made the overshoots rarer or moved them, at up
-       to three times the CPU time, but none kept Newton bounded, and trtol 1 stops the slow dc run of
-       sample 1 in the supply ramp. The decks keep trapezoidal integration, xtrtol 4 and no rshunt, one set
-       for every run; trtol 1, which also removes a numerical common-mode wander of about 2 mV
-       (``wake-analog``), is the candidate for the next landing once every deck runs through with it. The StrongARM's tail wire load and smaller strobe driver
-       of the previous landing stay. The reproducer and every attempt, with its figures, are in the design
-       failure notes.
-     - Every whole-circuit bench at every corner and sample in CI (15 dc runs, convert, wake, power and
-       powerdown). The runs that stop are listed in ``signoff/pending`` as a tool limitation, with the
-       figures of the runs that completed.
+     - Newton overshot into the kit's PSP model, which has no voltage limiting, where the trapezoidal step
+       grew across a regenerating latch or stepped blind across a straight clock edge or supply ramp, and
+       ngspice retried from the NaN iterate. Every whole-circuit deck now runs with xtrtol 1, 0.1 ns bench
+       clock edges and ten-piece supply ramps (design failure notes), at 1.7 times the Newton iterations.
+     - Every whole-circuit run of CI, and the runs outside CI of ``make population``, ``make wake-cmfb``
+       and ``make benchmark``. The nine runs of ``make population`` and the three of ``make wake-cmfb``
+       completed (2026-12-21).
    * - RV-2
      - The settle bench read U1 at 230 ns against U1 12 ns later, which reports about a quarter of the
        error of a tail with a 40 ns time constant, and it never showed the outputs' excursion.
@@ -146,7 +136,10 @@ stands in ``signoff/pending``.
        the settle, stability, clockgen, comparator and OTA benches converge their operating point directly. The
        stability bench prints each loop's output common mode, tail current and vctl beside its margin.
      - Benches ``settle``, ``stability``, ``clockgen``, ``comparator`` and ``ota`` at every corner and
-       crossing; their logs show no gmin or source stepping.
+       crossing, none of which falls back to a transient operating point. The stability bench at tt still
+       reaches both of its operating points through ngspice's dynamic gmin stepping (its log of 2026-12-21,
+       on the circuits of commit 5cc36f5); the stability bench prints vctl and the output common mode, which
+       show the loop at its settled point.
    * - RV-5
      - One N = 64 conversion took about 3.8 minutes on one core at tt against the 90 s of the plan, and the
        extracted core and the model's runs add to a CI that must stay within 45 minutes.
@@ -173,3 +166,38 @@ stands in ``signoff/pending``.
        ``wake-analog``). The first conversion after the wake meets the wake row at every corner.
      - Bench ``wake`` prints ``analog_us`` and each node's time at every corner, and ``start_us``
        against the wake_start row.
+   * - RV-7
+     - Every whole-circuit deck started the second CMFB's capacitors at their settled charge (ic = 0.34 V),
+       and the wake bench held pd for only 5 us after that start. After a long power-down every CMFB plate
+       has floated, and a first power-up starts them at 0 V; with the sense capacitor at 0 V the outputs start
+       near 0.3 V, below the OTA's low swing limit at every corner.
+     - medium
+     - The start values are gone from the CMFB cell (the drawn core's extracted CMFB never had them), so
+       every whole-circuit deck starts both CMFBs discharged. A second wake deck starts every CMFB
+       capacitor 0.3 V above its settled charge (0.25 to 0.33 V by corner, read from a discharged wake) and
+       releases pd at 1 us, before the excess leaks away. In ``make wake-cmfb`` (2026-12-21) the first
+       conversion read 0.060 % FS at every corner, started 12.10 us after pd fell, and every node's analog
+       wake settled within 3.09 us, so the 20-cycle count stands.
+     - Bench ``wake`` at every corner in CI (rows ``wake`` and ``wake_start``), and bench ``wake_cmfb`` at
+       every corner by ``make wake-cmfb`` outside CI.
+   * - RV-8
+     - At the fast corner, 85 C, with dvdd at 1.08 V and vdd at 1.32 V, pd and the integrator reset came from
+       the dvdd domain and held vdd-domain PMOS gates 0.24 V below their supply: the clock generator's gating,
+       the pd inverter, the SR latch's clear inverter and the bias start-up. The powerdown bench read 4.56 uA
+       against the 1 uA of the power-down row.
+     - high
+     - pd and the integrator reset are shifted into vdd at the macro's boundary by a cross-coupled level
+       shifter (cell ``levelshift``, no static current), and vdd inverters drive pd, rst and rstb. The bench
+       then reads 0.364 uA with dvdd low and 0.308 uA with vdd low (``signoff sim`` of the powerdown bench at
+       fast, 2026-12-21).
+     - Rows ``powerdown_low_dvdd`` (vdd 1.32 V, dvdd 1.08 V) and ``powerdown_low_vdd`` (vdd 1.08 V, dvdd
+       1.32 V) on bench ``powerdown`` at the fast corner.
+   * - RV-9
+     - The clock generator bench measured the phi1 to phi2 gap and the early phases' lead, but not the gaps
+       from p2 falling to p1e rising and from p1 falling to p2e rising, which keep each summing node off vcm
+       (about 2 ns estimated at fast and cold).
+     - low
+     - Both gaps are measured at mid-supply. They read 2.22 and 2.08 ns at fast and 2.17 and 2.03 ns at
+       fast_cold, the shortest of the corners and crossings, so the generator was left as it is.
+     - Rows ``int1_top_gap`` and ``int2_top_gap`` (at least 1 ns) on bench ``clockgen`` at every corner, and
+       the same bench at the crossings (``make crossings``, recorded in the notes on the corner crossings).

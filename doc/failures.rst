@@ -34,8 +34,10 @@ OTA gain of 50 dB
 
 Floating CMFB control in the operating point
    The switched-capacitor CMFB leaves its control node with no DC path, so the operating point was singular.
-   Fix: the CMFB capacitors carry initial voltages and the whole-circuit decks start with uic. The block
-   benches hold the node with a very large inductor to its settled level.
+   Fix: the whole-circuit decks start with uic, and the block benches hold the node with a very large
+   inductor to its settled level. The CMFB capacitors first carried 0.34 V start values so that uic runs
+   began near the settled level. They were taken out (RV-7): the extracted first-integrator core never had
+   them, and they hid the wake from a discharged CMFB, which is how the chip starts after a long power-down.
 
 Inverted first integrator
    U1 moved by -0.225 V for the largest positive step. Fix: the P-side sampling capacitor feeds the OTA's
@@ -95,6 +97,13 @@ Cascode bias of the bias outputs
    First the cascode diode was too strong and left the bottom mirror at 60 mV at the slow corner (output 45 %
    low), then too weak (cascode gate at 0.8 to 1.1 V, no headroom at the pin). Fix: a 0.6/4 um diode.
 
+Power-down current with dvdd below vdd
+   At the fast corner with dvdd at 1.08 V and vdd at 1.32 V the macro drew 4.56 uA in power-down, because pd
+   and the integrator reset came from the dvdd domain and left vdd-domain PMOS gates 0.24 V below their
+   supply (clock generator 2.1 uA, pd inverter 1.4 uA, latch clear 0.6 uA, bias start-up 0.1 uA). Fix: both
+   signals are shifted into vdd by a cross-coupled level shifter at the macro's boundary and driven by vdd
+   inverters, which gives 0.364 uA.
+
 Long NMOS devices leak more at the fast corner
    At 85 C a 1 um long sg13_lv NMOS leaks 12 nA/um against 1.9 nA/um at 0.13 um. Fix: a pd-driven switch in
    series with the long output device, so it is stacked in power-down.
@@ -140,60 +149,44 @@ Comparator outputs crossed
    wrong latch inputs. The StrongARM's outn falls when its inp is higher, and that must set the latch. Fix:
    outn drives the latch's active-low set.
 
-Timestep too small at clock edges (cause found, not fixed)
-   Whole-circuit runs stopped with 'timestep too small ... cause unrecorded': in the CI run of 040218e, 6 of
-   the 15 dc runs and the tt and fast convert runs; in the CI run of e17868b, the dc runs at tt samples 3 and
-   4, slow sample 3 and fast sample 4 and the wake run at tt (37.8503, 2.8514, 132.37, 97.8503 and
-   56.3606 us). Every stop has the same signature: about a hundred Newton iterations for each of a dozen
-   attempts at the last time point, the step cut by eight each time from about 100 ps down to 1.25e-20 s,
-   an eighth of the minimum step. A given build stops where it stops; any numerical change moves the stop.
+Timestep too small at clock edges
+   Whole-circuit runs stopped with 'timestep too small ... cause unrecorded' at clock edges, up to 6 of the
+   15 dc runs of a CI run and some convert and wake runs. Each stop was deterministic for its deck, and any
+   numerical change moved it. Shortest reproducer: the dc deck at tt, mismatch sample 4, as signoff writes it
+   at commit 5cc36f5, stops at 2.85144 us.
 
-   Shortest reproducer: the dc deck at tt, mismatch sample 4, as ``signoff sim signoff/magrest.toml dc
-   --corner tt`` writes it at commit 4a0d529, cut to 4 us, stops at 2.85144 us after 46 s.
+   Cause. The kit's PSP model was wrapped so that every evaluation logs its terminal voltages (a diagnostic
+   outside the project, which leaves the run unchanged). The StrongARM was resolving a few millivolts with a
+   regeneration time constant of about 48 ps, and the truncation-error control, whose tolerance is relative
+   to each node's whole value, tried a step of 125 ps. Near two time constants the trapezoidal update of a
+   regenerating latch is singular: Newton's first iterate put the comparator's outputs at 60 kV, the PSP
+   model, which has no voltage limiting, went to NaN, and ngspice retried every shorter step from that
+   iterate. Across the bench clock's 1 ns straight edge and the supplies' straight 100 ns ramp ngspice also
+   stepped blind until a threshold, and overshot there.
 
-   Cause. The reproducer was run with the kit's PSP model wrapped so that every evaluation logs its node
-   voltages (a diagnostic outside the project; the run is identical, 19,250 iterations and the same stop).
-   The StrongARM was resolving an input of a few millivolts: its latch difference grew from 6 mV to 25 mV
-   and 138 mV over two accepted steps of 64 and 82 ps, a regeneration time constant of about 48 ps. The
-   truncation-error control then tried a step of 125 ps, 2.6 time constants. Near two time constants the
-   trapezoidal Newton matrix of a regenerating latch is singular, and the first iteration put the
-   comparator's outputs (the SR latch's set and reset inputs) at +60 kV and -59 kV. The kit's compiled PSP
-   model has no voltage limiting, so the next iterations went to 1e6 V and then to NaN. ngspice starts each
-   retry at a shorter step from the last Newton iterate, not from the last accepted solution, so once that
-   iterate held NaN every retry failed as well, down to the minimum step.
+   Fix. A truncation-error tolerance of 1 (xtrtol 1, ngspice's own value for decks with XSPICE devices,
+   where the decks had loosened it to 4), bench clock edges of 0.1 ns with the same 50 % points, and supply
+   and reference ramps of ten 10 ns pieces. Newton attempts above 10 V, logged over the first 16 us (about
+   32 clock cycles) of the dc deck at tt sample 4, slow sample 1 and fast sample 4:
 
-   Newton overshoots of this kind happen at almost every clock edge of these decks, and nearly all recover.
-   Logging the largest node voltage of every Newton attempt over the first 8 us at tt and at fast (five
-   mismatch samples each), the landed options gave 1 to 33 attempts per run above 30 V, the largest 217 V,
-   in the clock generator, the DAC drivers, the integrators' switches, the comparator's output buffers and
-   the SR latch. A stop is the rare attempt that reaches NaN. Where the first step into an edge is long, the
-   overshoot is large: across the bench clock's 1 ns linear edge nothing else moves until the threshold, so
-   ngspice doubled its step blind (0.1, 0.2, 0.4 ns) across the strobe's start and overshot by tens of
-   volts at most decisions; three of the five stops of the CI run of e17868b lay in that window.
+   ============================  =====================  ==========  ==================
+   Options                       Attempts per 100       Largest     Newton iterations
+                                 cycles                             (slow sample 1)
+   ============================  =====================  ==========  ==================
+   landed (xtrtol 4)             296 to 1054, one stop  NaN         43,018
+   xtrtol 2, edges and ramps     226 to 308             108 V       59,631
+   xtrtol 1, edges and ramps     9 to 82                93 V        73,823
+   the same, 1 GHz step guard    3 to 69 (two decks)    23 V        99,772
+   ============================  =====================  ==========  ==================
 
-   Tried, with the same logging: trtol 1 (ngspice's own value for decks with XSPICE devices, which xtrtol 4
-   loosens) cut the attempts above 30 V to 0 to 2 per 8 us run, at 1.7 times the CPU time; but in eight
-   runs of 70 to 83 us (dc, convert and wake, three dc runs stopped by hand at about 70 us) 15 attempts went
-   above 100 V, up to 2.3 kV, about 1.3 in every hundred cycles, and none stopped; but the slow dc run of
-   sample 1 stops with it during the supply ramp, at 47.84 ns, after ngspice tried a step of 8 ns across the
-   ramp (all 21 dc, convert and wake decks run to 1 us: only that one stopped). A 0.1 ns bench clock edge
-   removed that overshoot at no cost, but with xtrtol 4, in eight runs of 24 to 30 us,
-   the attempts above 100 V came at about 2 in every hundred cycles, now at phi2's edges; with trtol 1 as well
-   they came at about 0.4 in every hundred cycles (one of 3.8 kV) in runs of 30 to 37 us. A charge tolerance of 1e-16 C did about as well
-   as trtol 1 in the 8 us screens at 1.8 to 2.2 times the time, gear integration with it better at 3 times;
-   gear alone, xtrtol 2, and a maximum step of 1 or 2 ns did not help. Earlier, before the cause was known:
-   KLU, gear with KLU, gear with abstol 100 pA and xtrtol 12, minbreak, itl4 of 20 and 100, gmin 1e-10,
-   reference decoupling, ideal resistors for the rppd and a deck with no XSPICE device each still stopped.
-   The StrongARM's tail net got its missing wire load (5 fF) and the strobe a smaller driver (edges of 0.23
-   to 0.48 ns instead of 80 to 160 ps); with those, fewer runs stopped.
-
-   Not fixed. No setting tried keeps Newton bounded: that needs the voltage limiting that the kit's PSP model
-   does not have, or a simulator that retries from the last accepted solution. The decks keep trapezoidal
-   integration, reltol 1e-3, xtrtol 4 and the 1 ns bench clock edges, and the runs that stop are listed in
-   ``signoff/pending`` as a tool limitation. trtol 1 is the candidate for the next landing, with the supply
-   ramp and the clock edges made so that no long blind step crosses them: it costs 1.7 times the CPU time,
-   makes the overshoots rarer and removes a numerical common-mode wander of about 2 mV (analog wake note
-   below), but it has not yet run every deck through.
+   The attempts left with xtrtol 1 are a recurring 12 V one 7.8 ns after each rising clock edge at slow and
+   fast, and up to 93 V 14 ns after the falling edge at slow, where phi2 rises and the strobe falls. A step
+   guard in the 25 ns after each falling edge (an isolated capacitor driven by a gated 1 GHz sine) removed
+   the second kind for 35 % more Newton iterations and was not taken. The fix costs 1.7 times the Newton
+   iterations of the landed options. With it, every run of ``make population`` (0, +0.395 and -0.395 V at
+   every corner, nominal devices and mismatch seeds 70001 and 70002, nine runs) and of ``make wake-cmfb``
+   (three runs) completed, on the circuits of this change (2026-12-21). Their codes lie within one step
+   (0.060 % FS at N = 64) of the ideal loop's with nominal devices.
 
 Initial time point at the fast corner
    With gear integration the convert run at the fast corner stopped at its initial time point, because uic

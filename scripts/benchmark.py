@@ -1,17 +1,21 @@
-"""CPU seconds of one whole-circuit N = 64 conversion at each corner, from the convert bench."""
+"""CPU seconds and Newton iterations of one whole-circuit N = 64 conversion at each corner, from the dc deck."""
 
+import os
 import re
-import resource
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import spice
 
 ROOT = Path(__file__).resolve().parent.parent
-CONVERSION_CYCLES = 67
-CLOCK_NS = 500
+OUT = ROOT / "build" / "benchmark"
+CONVERSION_US = 67 * 0.5
+COUNTS = {
+    "iterations": r"Transient iterations = (\d+)",
+    "points": r"Transient timepoints = (\d+)",
+    "rejected": r"Rejected timepoints = (\d+)",
+}
 
 
 def simulated_us(deck):
@@ -22,35 +26,49 @@ def simulated_us(deck):
     return float(match[1])
 
 
-def run(corner):
-    """CPU seconds of ngspice and signoff for one convert run at one corner; a failed run raises."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    started = time.monotonic()
-    done = subprocess.run(["signoff", "sim", "signoff/magrest.toml", "convert", "--corner", corner],
-                          cwd=ROOT, capture_output=True, text=True)
-    wall = time.monotonic() - started
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    if done.returncode != 0 or "error_pct=" not in done.stdout:
-        sys.stdout.write(done.stdout + done.stderr)
-        raise RuntimeError(f"the convert bench failed after {wall:.0f} s")
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return cpu, wall
+def counts(log):
+    """ngspice's own counts from the rusage lines of a run log; a missing count or a stopped run raises."""
+    text = log.read_text()
+    if "Timestep too small" in text or "simulation(s) aborted" in text:
+        raise ValueError(f"{log}: the transient stopped")
+    found = {}
+    for name, pattern in COUNTS.items():
+        match = re.search(pattern, text)
+        if not match:
+            raise ValueError(f"{log}: no {name} in the log")
+        found[name] = int(match[1])
+    return found
 
 
 def main():
-    span = simulated_us(ROOT / "benches" / "convert.sp")
-    conversion_us = CONVERSION_CYCLES * CLOCK_NS / 1000
-    print(f"convert bench: {span} us simulated; one N = 64 conversion is {conversion_us} us")
-    print("corner  cpu_s  wall_s  s_per_us  s_per_conversion")
-    failed = []
-    for corner in spice.corners():
+    corners = list(spice.corners())
+    span = simulated_us(ROOT / "benches" / "dc.sp")
+    share = CONVERSION_US / span
+    print(f"dc deck: {span} us simulated at each corner, nominal devices; one N = 64 conversion is {CONVERSION_US} us")
+
+    # one signoff process a corner, all at once; wait4 gives each its own CPU time, ngspice's included
+    runs = {}
+    for corner in corners:
+        command = ["signoff", "sim", "signoff/magrest.toml", "dc", "--corner", corner, "--samples", "0",
+                   "--out", str(OUT / corner)]
+        runs[corner] = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    cpu = {}
+    for corner, process in runs.items():
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        cpu[corner] = usage.ru_utime + usage.ru_stime
+
+    print("corner  cpu_s  iterations  points  rejected  cpu_s/conversion  iterations/conversion")
+    failed = False
+    for corner in corners:
         try:
-            cpu, wall = run(corner)
-        except RuntimeError as error:
-            print(f"{corner:6} {error}")
-            failed.append(corner)
+            found = counts(OUT / corner / "spec" / "dc" / corner / "run.log")
+        except (OSError, ValueError) as error:
+            print(f"{corner:6}  {error}")
+            failed = True
             continue
-        print(f"{corner:6} {cpu:6.0f} {wall:7.0f} {cpu / span:9.2f} {cpu / span * conversion_us:17.0f}")
+        print(f"{corner:6} {cpu[corner]:6.0f} {found['iterations']:11d} {found['points']:7d} {found['rejected']:9d}"
+              f" {cpu[corner] * share:17.0f} {found['iterations'] * share:22.0f}")
     return 1 if failed else 0
 
 
