@@ -6,7 +6,7 @@ COSIM := build/cosim/magrest_ctrl.vvp
 GDS := build/gds/integrator1_core.gds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all cosim test signoff benchmark convert tables layout layout_image crossings wake-cmfb population clean
+.PHONY: all cosim test signoff benchmark convert tables layout layout_image crossings wake-cmfb population standin clean
 
 all: cosim
 
@@ -61,6 +61,20 @@ population: cosim $(GDS)
 	signoff sim -j 3 sweeps/whole_circuit.toml extremes --corner tt,slow,fast --samples 0 --out build/population/nominal || status=1; \
 	signoff sim -j 6 sweeps/whole_circuit.toml extremes --corner tt,slow,fast --samples 2 --seed 7 --out build/population/mismatch || status=1; \
 	exit $$status
+
+# A whole-circuit run that stopped in the sign-off, run again outside CI from the deck that signoff
+# wrote, with the fallback options: the tight reference, xtrtol 1 and reltol 1e-4. RUN is its folder
+# under build/signoff/magrest/spec, and FIGURES are its bench's decoder figures.
+FALLBACK_OPTIONS := method=trap reltol=1e-4 xtrtol=1
+RUN ?= dc/tt_sample_1
+FIGURES ?= --figure error_m300_pct=-0.3 --figure error_p150_pct=0.15 --figure error_p300_pct=0.3
+
+standin:
+	rm -rf build/standin/$(RUN) && mkdir -p build/standin/$(RUN)
+	cp -P build/signoff/magrest/spec/$(RUN)/run.sp build/signoff/magrest/spec/$(RUN)/cells.spice build/signoff/magrest/spec/$(RUN)/cosim* build/standin/$(RUN)/
+	sed -i 's/^\.options method=.*/.options $(FALLBACK_OPTIONS)/' build/standin/$(RUN)/run.sp
+	cd build/standin/$(RUN) && SPICE_USERINIT_DIR=$(CURDIR)/build/signoff/magrest/spice ngspice -b run.sp > run.log 2>&1
+	$(PYTHON) -m magrest.decoder build/standin/$(RUN)/run.log $(FIGURES)
 
 # wake with the CMFB capacitors 0.3 V above their settled charge, outside CI
 wake-cmfb: cosim $(GDS)

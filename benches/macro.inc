@@ -65,10 +65,10 @@ clbusy busy 0 10f
 clbit bit 0 10f
 clbitv bit_valid 0 10f
 
-* A truncation-error tolerance of 1 keeps the step control from stepping across a regenerating latch,
-* where the trapezoidal update is singular and Newton overshoots into the kit's MOS model, which has no
-* voltage limiting (design failure notes). With XSPICE devices in the deck ngspice takes it from xtrtol
-* and ignores trtol. No rshunt: the transient starts from uic, so the summer's and the CMFB's floating
-* nodes need no DC path.
-.options method=trap reltol=1e-3 xtrtol=1
+* With XSPICE devices in the deck ngspice takes the truncation-error tolerance from xtrtol and ignores
+* trtol. Its own value of 1 makes the Newton overshoots behind the 'timestep too small' stops rarer, but
+* at 1.7 times the iterations the sign-off's whole-circuit runs need about 14 CPU hours, which 8 cores
+* do not finish within CI's two hours, so the decks keep 4 (design failure notes). No rshunt: the
+* transient starts from uic, so the summer's and the CMFB's floating nodes need no DC path.
+.options method=trap reltol=1e-3 xtrtol=4
 .save v(vdd) v(dvdd) v(xmacro.rst) v(xmacro.q) v(vinp) v(vinn) v(ready) i(vsupply) i(vdsupply) i(vrefpsrc) i(vrefnsrc) i(vcmsrc)

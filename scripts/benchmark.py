@@ -46,7 +46,8 @@ def main():
     share = CONVERSION_US / span
     print(f"dc deck: {span} us simulated at each corner, nominal devices; one N = 64 conversion is {CONVERSION_US} us")
 
-    # one signoff process a corner, all at once; wait4 gives each its own CPU time, ngspice's included
+    # One signoff process a corner, all at once. ngspice's own analysis times are elapsed seconds, so
+    # the CPU time comes from wait4, which gives each process its own, ngspice's included.
     runs = {}
     for corner in corners:
         command = ["signoff", "sim", "signoff/magrest.toml", "dc", "--corner", corner, "--samples", "0",
