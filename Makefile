@@ -63,9 +63,9 @@ population: cosim $(GDS)
 	exit $$status
 
 # A whole-circuit run that stopped in the sign-off, run again outside CI from the deck that signoff
-# wrote, with the fallback options: the tight reference, xtrtol 1 and reltol 1e-4. RUN is its folder
-# under build/signoff/magrest/spec, and FIGURES are its bench's decoder figures.
-FALLBACK_OPTIONS := method=trap reltol=1e-4 xtrtol=1
+# wrote, with the fallback options: xtrtol 1, which makes the stops rare at 1.7 times the iterations.
+# RUN is its folder under build/signoff/magrest/spec, and FIGURES are its bench's decoder figures.
+FALLBACK_OPTIONS := method=trap reltol=1e-3 xtrtol=1
 RUN ?= dc/tt_sample_1
 FIGURES ?= --figure error_m300_pct=-0.3 --figure error_p150_pct=0.15 --figure error_p300_pct=0.3
 

@@ -67,7 +67,7 @@ clbitv bit_valid 0 10f
 
 * With XSPICE devices in the deck ngspice takes the truncation-error tolerance from xtrtol and ignores
 * trtol. Its own value of 1 makes the Newton overshoots behind the 'timestep too small' stops rarer, but
-* at 1.7 times the iterations the sign-off's whole-circuit runs need about 14 CPU hours, which 8 cores
+* at 1.7 times the iterations the sign-off's whole-circuit runs need about 15 CPU hours, which 8 cores
 * do not finish within CI's two hours, so the decks keep 4 (design failure notes). No rshunt: the
 * transient starts from uic, so the summer's and the CMFB's floating nodes need no DC path.
 .options method=trap reltol=1e-3 xtrtol=4

@@ -96,11 +96,14 @@ stands in ``signoff/pending``.
      - high
      - Newton overshot into the kit's PSP model, which has no voltage limiting, where the trapezoidal step
        grew across a regenerating latch or stepped blind across a straight clock edge or supply ramp, and
-       ngspice retried from the NaN iterate. Every whole-circuit deck now runs with xtrtol 1, 0.1 ns bench
-       clock edges and ten-piece supply ramps (design failure notes), at 1.7 times the Newton iterations.
-     - Every whole-circuit run of CI, and the runs outside CI of ``make population``, ``make wake-cmfb``
-       and ``make benchmark``. The nine runs of ``make population`` and the three of ``make wake-cmfb``
-       completed (2026-12-21).
+       ngspice retried from the NaN iterate. Not cured. xtrtol 1 with 0.1 ns bench clock edges and
+       ten-piece supply ramps made stops rare (22 of 23 whole-circuit runs completed, design failure
+       notes), but at 1.7 times the Newton iterations a CI run cannot finish in its two hours on 8 cores. The
+       decks keep xtrtol 4 with the new edges and ramps, and in the CI run of cc555a4 two of the 15 dc runs
+       stopped (tt sample 3 and slow sample 5), 9.1 and 13.4 ns after a falling clock edge.
+     - Every whole-circuit run of CI. A run that stops stands in ``signoff/pending`` as a tool limitation,
+       with ``make standin`` (the stopped deck again with xtrtol 1) as its own check. The runs of attempt 1
+       are ``make population``, ``make wake-cmfb`` and ``make benchmark`` on commit 3e0add8.
    * - RV-2
      - The settle bench read U1 at 230 ns against U1 12 ns later, which reports about a quarter of the
        error of a tail with a 40 ns time constant, and it never showed the outputs' excursion.
@@ -142,27 +145,30 @@ stands in ``signoff/pending``.
        show the loop at its settled point.
    * - RV-5
      - One N = 64 conversion took about 3.8 minutes on one core at tt against the 90 s of the plan, and the
-       extracted core and the model's runs add to a CI that must stay within 45 minutes.
+       extracted core and the model's runs add to a CI that must stay within its CPU budget.
      - medium
      - The wake count went from 32 to 20 cycles (RV-6), which takes 6 us off every whole-circuit run, and
-       the first integrator's DAC switches are single devices. The integration settings that would have cut
-       the time by three were rejected for accuracy (RV-1), so the cost per conversion did not come down.
-       ``make benchmark`` on the circuits of commit 4a0d529 (2026-12-21, sharing the machine with other
-       simulations) gave 364, 352 and 353 CPU seconds per conversion at tt, slow and
-       fast, all three runs complete (commit 040218e: 272 at slow, its tt and fast runs stopped). A CI run of
-       040218e took 43 minutes alone on 8 cores; the CI run of e17868b took 60, over the 45 (``ci-time``).
-       trtol 1, the candidate cure for RV-1, would cost 1.7 times the CPU time of the whole-circuit runs.
-     - ``make benchmark`` prints the CPU seconds of one N = 64 conversion at each corner from the convert
-       bench; its last figures are in the README.
+       the first integrator's DAC switches are single devices. Each Newton iteration evaluates about 500 PSP
+       devices, and that evaluation takes 90 % of a run (ngspice's load time in a 6 us run of the dc deck at
+       tt), so the CPU time follows the iterations. No tolerance was loosened to cut them. With xtrtol 1
+       ``make benchmark`` on commit 3e0add8 gave 148,634, 153,748 and 147,735 Newton iterations per N = 64
+       conversion at tt, slow and fast, about 700 CPU seconds a conversion, which CI cannot afford (RV-1).
+       With xtrtol 4 the dc runs of the CI run of cc555a4 took about 380,000 Newton iterations and 1,800
+       CPU seconds each, about 87,000 iterations and 410 CPU seconds per conversion. The CPU budget of 180
+       seconds a conversion is not met (``ci-time``).
+     - ``make benchmark`` prints ngspice's own Newton iterations and the CPU seconds of each corner's run
+       per N = 64 conversion, from the dc deck with nominal devices. Every whole-circuit deck prints
+       ngspice's counts in its log, and ``.ci/run`` prints its own CPU time at the end.
    * - RV-6
      - The 32-cycle wake count was a plan figure, not derived from the analog wake.
      - low
      - The count is now 20 cycles (10 us). The wake bench measures, after pd falls, when the bias nodes,
-       both integrators' output common mode and the second CMFB's vctl last leave a 1 mV band around their
+       both integrators' output common mode and both CMFBs' vctl last leave a 1 mV band around their
        level before the first reset is released, sampled 10 ns before each rising clock edge. With gear
-       integration these settled within 3.1 us (fast) and 2.6 us (slow), which set the count. In the CI run
-       (trapezoidal) both common modes still moved by more than 1 mV at the last samples at every corner, so
-       ``analog_us`` reads the whole 11.6 us window and the margin is not shown yet (listed as
+       integration these settled within 3.1 us (fast) and 2.6 us (slow), which set the count. With the decks'
+       xtrtol 4 the output common modes wander numerically by more than 1 mV, so in the CI run of cc555a4
+       ``analog_us`` read 11.59 us at tt, 10.09 us at fast and 2.59 us at slow; with xtrtol 1 (``make wake-cmfb``, CMFBs
+       started 0.3 V above their settled charge) every corner settled within 3.09 us (listed as
        ``wake-analog``). The first conversion after the wake meets the wake row at every corner.
      - Bench ``wake`` prints ``analog_us`` and each node's time at every corner, and ``start_us``
        against the wake_start row.

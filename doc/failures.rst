@@ -164,10 +164,10 @@ Timestep too small at clock edges
    iterate. Across the bench clock's 1 ns straight edge and the supplies' straight 100 ns ramp ngspice also
    stepped blind until a threshold, and overshot there.
 
-   Fix. A truncation-error tolerance of 1 (xtrtol 1, ngspice's own value for decks with XSPICE devices,
-   where the decks had loosened it to 4), bench clock edges of 0.1 ns with the same 50 % points, and supply
-   and reference ramps of ten 10 ns pieces. Newton attempts above 10 V, logged over the first 16 us (about
-   32 clock cycles) of the dc deck at tt sample 4, slow sample 1 and fast sample 4:
+   Attempt 1: a truncation-error tolerance of 1 (xtrtol 1, ngspice's own value for decks with XSPICE
+   devices, where the decks had loosened it to 4), bench clock edges of 0.1 ns with the same 50 % points,
+   and supply and reference ramps of ten 10 ns pieces. Newton attempts above 10 V, logged over the first
+   16 us (about 32 clock cycles) of the dc deck at tt sample 4, slow sample 1 and fast sample 4:
 
    ============================  =====================  ==========  ==================
    Options                       Attempts per 100       Largest     Newton iterations
@@ -182,11 +182,24 @@ Timestep too small at clock edges
    The attempts left with xtrtol 1 are a recurring 12 V one 7.8 ns after each rising clock edge at slow and
    fast, and up to 93 V 14 ns after the falling edge at slow, where phi2 rises and the strobe falls. A step
    guard in the 25 ns after each falling edge (an isolated capacitor driven by a gated 1 GHz sine) removed
-   the second kind for 35 % more Newton iterations and was not taken. The fix costs 1.7 times the Newton
-   iterations of the landed options. With it, every run of ``make population`` (0, +0.395 and -0.395 V at
-   every corner, nominal devices and mismatch seeds 70001 and 70002, nine runs) and of ``make wake-cmfb``
-   (three runs) completed, on the circuits of this change (2026-12-21). Their codes lie within one step
-   (0.060 % FS at N = 64) of the ideal loop's with nominal devices.
+   the second kind for 35 % more Newton iterations.
+
+   On the circuits of commit 3e0add8, 22 whole-circuit runs with attempt 1 completed: the nine of ``make
+   population`` (0, +0.395 and -0.395 V at every corner, nominal devices and mismatch seeds 70001 and
+   70002), the three of ``make wake-cmfb``, the three of ``make benchmark`` and seven dc runs of a CI run.
+   Their codes lie within one step (0.060 % FS at N = 64) of the ideal loop's with nominal devices. One run
+   stopped: the CI's dc run at tt, mismatch sample 1, at 114.36 us, 9.1 ns after a falling clock edge,
+   where phi2 rises and the DAC switches. The same CI run showed that attempt 1 does not fit CI: each dc
+   run took 2,950 to 3,120 CPU seconds (643,000 to 673,000 Newton iterations), the first eight in parallel
+   took 57 minutes of the 8 cores (three benchmark runs shared the machine for the first 17), and from
+   these runs the whole sign-off needs about 15 CPU hours, more than 8 cores finish in CI's two hours. That
+   CI run was stopped after 89 minutes.
+
+   So the decks keep xtrtol 4 with the new clock edges and supply ramps, which cost nothing, and every run
+   that stops in CI stands in ``signoff/pending`` as a tool limitation. ``make standin`` runs the stopped
+   deck again, as signoff wrote it, with xtrtol 1. In the CI run of cc555a4 two of the 15 dc runs stopped:
+   tt sample 3 at 144.86 us and slow sample 5 at 36.36 us, 9.1 and 13.4 ns after a falling clock edge,
+   where phi2 rises, the DAC switches and, at slow, the strobe falls.
 
 Initial time point at the fast corner
    With gear integration the convert run at the fast corner stopped at its initial time point, because uic
@@ -219,8 +232,10 @@ Analog wake read the whole window
    sampled 10 ns before each rising clock edge, wandering between 0.587 and 0.591 V from 3 us after pd falls
    to the reset release with the decks' xtrtol 4; with trtol 1, or with reltol 1e-4, it settles to 0.5837 V
    and stays within 1 mV of it from 3.6 us on. The comparator's bit stayed low throughout, so no DAC charge
-   moves it. Not fixed: the decks keep xtrtol 4 while trtol 1 stops other runs (the timestep note above: the
-   slow dc run of sample 1 stops during the supply ramp).
+   moves it. With xtrtol 1 and the CMFBs started 0.3 V above their settled charge (``make wake-cmfb`` on
+   commit 3e0add8) every node settled within 3.09 us at every corner. Not fixed in CI: the decks keep
+   xtrtol 4, which CI's time allows (the timestep note above), and the CI run of cc555a4 read 11.59 us at
+   tt, 10.09 us at fast and 2.59 us at slow.
 
 Time reversal in the co-simulation
    With trapezoidal integration ngspice rejected a few steps just after clock edges and backed up by up to

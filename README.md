@@ -27,34 +27,37 @@ D = 2·S·Vref / (N(N + 1)) with Vref = 0.5 V.
 
 ## Results
 
-Every figure below comes from `.ci/run` in a fresh clone of commit e17868b (2026-12-21, empty HOME, 60 minutes on
-8 cores), which runs `signoff run signoff/integrator1_core.toml` and `signoff run signoff/magrest.toml`. The
-commits after it change only documentation, comments and `signoff/pending`, so the circuits and benches are
-those that made these figures. The first integrator's core (OTA, CMFB, Cs1 and Ci1) is the extracted layout in
-every bench that uses it; every other block is a schematic with estimated wire loads. None is from the model yet.
-The drawn core's configuration gave SIGNOFF OPEN. The macro's gave SIGNOFF FAIL in that run, because its wake
-rows were not yet in `signoff/pending`; they are now, and nothing is signed off while a row stands there.
+Every figure below comes from `.ci/run` in a fresh clone of commit cc555a4 (2026-12-22, empty HOME, 85
+minutes on 8 cores, with one stand-in run sharing the machine for the last 57), which runs `signoff run signoff/integrator1_core.toml` and `signoff run signoff/magrest.toml`.
+The first integrator's core (OTA, CMFB, Cs1 and Ci1) is the extracted layout in every bench that uses it; every
+other block is a schematic with estimated wire loads. None is from the model yet. The drawn core's
+configuration gave SIGNOFF PASS and the macro's SIGNOFF FAIL, only because its three dc rows were not yet in `signoff/pending`; they are now, with every other failure of that run already there. Nothing is signed off while a row stands
+in `signoff/pending`.
 
-Five whole-circuit runs of that CI run stopped in ngspice with 'timestep too small': the dc runs at tt samples 3
-and 4, slow sample 3 and fast sample 4, and the wake run at tt. The cause is found (RV-1 in doc/design_review.rst,
-and the design failure notes): a Newton iteration overshoots at a clock edge, the kit's PSP model, which has no
-voltage limiting, takes it to NaN, and ngspice retries from that iterate until the minimum step. No simulator
-setting tried keeps Newton bounded, so these rows stand in `signoff/pending` as a tool limitation, with the
-figures of the runs that completed.
+Two of the 15 dc runs of that CI run stopped in ngspice with 'timestep too small': tt sample 3 at 144.86 us and
+slow sample 5 at 36.36 us, 9.1 and 13.4 ns after a falling clock edge. The cause is known (RV-1 in the design
+review table, and the design failure notes): a Newton iteration overshoots at a clock edge, the kit's PSP model,
+which has no voltage limiting, takes it to NaN, and ngspice retries from that iterate until the minimum step.
+xtrtol 1 makes such stops rare, but at 1.7 times the Newton iterations the sign-off no longer fits CI's two hours,
+so the decks keep xtrtol 4 and the dc rows stand in `signoff/pending` as a tool limitation. `make standin` runs a
+stopped deck again with xtrtol 1. The run took 9.75 CPU hours in all (`.ci/run` prints its own count), against
+the 5 hours of the budget (`ci-time`).
 
 | Row | Figure | Limit | Worst | At | Status |
 |---|---|---|---|---|---|
 | conversion_typical | convert.error_pct | ≤ 0.4 % FS | 0.000 | tt | met |
 | conversion | convert.error_pct | ≤ 0.4 % FS | 0.000 | tt, slow, fast | met |
-| dc_error_m300 | dc.error_m300_pct | ≤ 0.4 % FS | 0.060 (11 of 15 runs) | tt, slow, fast samples | pending (tool): 4 runs stop |
-| dc_error_p150 | dc.error_p150_pct | ≤ 0.4 % FS | 0.060 (11 of 15 runs) | fast samples 1 to 3 | pending (tool): 4 runs stop |
-| dc_error_p300 | dc.error_p300_pct | ≤ 0.4 % FS | 0.120 (11 of 15 runs) | fast samples 1 and 2 | pending (tool): 4 runs stop |
+| dc_error_m300 | dc.error_m300_pct | ≤ 0.4 % FS | 0.120 (13 of 15 runs) | fast samples 1 and 3 | pending (tool): 2 runs stop |
+| dc_error_p150 | dc.error_p150_pct | ≤ 0.4 % FS | 0.060 (13 of 15 runs) | fast sample 5 | pending (tool): 2 runs stop |
+| dc_error_p300 | dc.error_p300_pct | ≤ 0.4 % FS | 0.060 (13 of 15 runs) | every corner | pending (tool): 2 runs stop |
 | settling | settle.error_pct | ≤ 0.02 % | 0.0156 | slow | met (core extracted, rest schematic) |
-| settling (drawn core) | settle.error_pct | ≤ 0.02 % | 0.0156 | slow | pending: switches, bias and second integrator are schematic |
-| power | power.analog_uw | ≤ 200 uW | 83.4 | tt | met |
-| powerdown_current | powerdown.current_ua | ≤ 1 uA | 0.351 | fast | met |
-| wake | wake.error_pct | ≤ 0.4 % FS | 0.060 (2 of 3 runs) | slow, fast | pending (tool): the tt run stops |
-| wake_start | wake.start_us | ≤ 20 us | 12.10 (2 of 3 runs) | slow, fast | pending (tool): the tt run stops |
+| settling (drawn core) | settle.error_pct | ≤ 0.02 % | 0.0156 | slow | met (core extracted, its neighbours the bench's own schematics) |
+| power | power.analog_uw | ≤ 200 uW | 83.3 | tt | met |
+| powerdown_current | powerdown.current_ua | ≤ 1 uA | 0.367 | fast | met |
+| powerdown_low_dvdd | powerdown.current_ua | ≤ 1 uA | 0.364 | fast, vdd 1.32 V, dvdd 1.08 V | met (own row) |
+| powerdown_low_vdd | powerdown.current_ua | ≤ 1 uA | 0.309 | fast, vdd 1.08 V, dvdd 1.32 V | met (own row) |
+| wake | wake.error_pct | ≤ 0.4 % FS | 0.060 | every corner | met |
+| wake_start | wake.start_us | ≤ 20 us | 12.10 | every corner | met |
 | int1_phase_margin | stability.int1_pm_deg | ≥ 60 deg | 91.1 | fast | met |
 | int1_hold_phase_margin | stability.int1_hold_pm_deg | ≥ 60 deg | 87.7 | fast | met |
 | int1_cm_phase_margin | stability.int1_cm_pm_deg | ≥ 45 deg | 92.3 | slow | met |
@@ -69,6 +72,8 @@ figures of the runs that completed.
 | strobe_width | clockgen.strobe_ns | ≥ 5 ns | 8.14 | fast | met (own row) |
 | strobe_reset | clockgen.strobe_reset_ns | ≥ 1 ns | 2.28 | fast | met (own row) |
 | strobe_margin | clockgen.strobe_margin_ns | ≥ 50 ns | 238.2 | slow | met (own row) |
+| int1_top_gap | clockgen.gap_p2_p1e_ns | ≥ 1 ns | 2.22 | fast | met (own row) |
+| int2_top_gap | clockgen.gap_p1_p2e_ns | ≥ 1 ns | 2.08 | fast | met (own row) |
 | bias_powerdown | startup.pd_na | ≤ 50 nA | 17.6 | fast | met (own row) |
 | noise, inl, dynamic_range, agreement_* | model | | | | pending: the model is not built yet |
 | logic_bench, logic_reset, flow_* | controller | | | | pending: not built yet |
@@ -76,10 +81,17 @@ figures of the runs that completed.
 The drawn core passes DRC (no violation) and LVS (83 devices and 18 ports match), and its extraction adds
 980 fF of wiring; it covers 69,523 um². Rows marked as own rows are the plan's block budgets, which the project
 holds itself to on top of the specification. The DC errors are the size of the error, with the zero-input code of
-the same run subtracted; that zero-input code (the offset) lies between -4.3 mV and +2.9 mV in the eleven dc runs
-that completed. The wake bench's analog settling (analog_us) read 9.59 us at slow and 11.59 us at fast, near or at
-the whole 11.6 us window that it samples (listed as `wake-analog`). The block benches were also run at the corner crossings,
-outside CI (doc/crossings.rst).
+the same run subtracted. The zero-input code (the offset) lies between -4.3 mV and +2.9 mV in the 13 dc runs that completed. With the decks' xtrtol 4 the wake bench's analog settling (analog_us) read 11.59 us at tt, 10.09 us at fast and 2.59 us at slow, where the output common modes wander numerically (listed as `wake-analog`). The block benches were also run at the corner crossings, outside CI
+(the notes on the corner crossings).
+
+Three sets of whole-circuit runs outside CI used xtrtol 1, on commit 3e0add8 (design failure notes).
+`make population` converted 0, +0.395 and -0.395 V at every corner, with nominal devices and two mismatch draws:
+all nine runs completed. With nominal devices every code lies within one step (0.060 % FS) of the ideal loop's,
+and the errors at ±0.395 V, zero-input code subtracted, read 0.024 to 0.216 % FS over the nine runs.
+`make wake-cmfb` started both CMFBs 0.3 V above their settled charge: at every corner the first conversion read
+0.060 % FS and started 12.10 us after pd fell, and every node's analog wake settled within 3.09 us.
+`make benchmark` gave 148,634, 153,748 and 147,735 Newton iterations per N = 64 conversion at tt, slow and fast
+(the dc deck with nominal devices), 1.7 times those of the decks' xtrtol 4.
 
 ## Getting started
 
