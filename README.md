@@ -120,6 +120,7 @@ Several targets stay outside CI, and their results are recorded in the documents
 | `make crossings` | each block's shortest bench at the five corner crossings (`sweeps/crossings.toml`) | about half an hour |
 | `make population` | conversions of 0 V, +0.395 V and -0.395 V at every corner, with nominal devices and two mismatch draws that CI does not make (`sweeps/whole_circuit.toml`) | nine whole-circuit runs |
 | `make wake-cmfb` | the wake bench with both CMFBs started 0.3 V above their settled charge, at every corner | three whole-circuit runs |
+| `make standin RUN=dc/tt_sample_3` | a whole-circuit run that stopped in `make signoff`, again from the deck that signoff wrote, with xtrtol 1 | one whole-circuit run |
 | `make benchmark` | the dc deck at every corner with nominal devices, and prints ngspice's own CPU seconds and Newton iterations per N = 64 conversion | three whole-circuit runs |
 
 `make layout` draws the first integrator's core into build/gds/ with KLayout, and `make layout_image` renders its
