@@ -199,7 +199,9 @@ Timestep too small at clock edges
    that stops in CI stands in ``signoff/pending`` as a tool limitation. ``make standin`` runs the stopped
    deck again, as signoff wrote it, with xtrtol 1. In the CI run of cc555a4 two of the 15 dc runs stopped:
    tt sample 3 at 144.86 us and slow sample 5 at 36.36 us, 9.1 and 13.4 ns after a falling clock edge,
-   where phi2 rises, the DAC switches and, at slow, the strobe falls.
+   where phi2 rises, the DAC switches and, at slow, the strobe falls. ``make standin RUN=dc/tt_sample_3``
+   completed with xtrtol 1 and read 0.000, 0.000 and 0.060 % FS at -0.3, +0.15 and +0.3 V; slow sample 5
+   was not run again yet.
 
 Initial time point at the fast corner
    With gear integration the convert run at the fast corner stopped at its initial time point, because uic
