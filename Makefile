@@ -6,7 +6,7 @@ COSIM := build/cosim/magrest_ctrl.vvp
 GDS := build/gds/integrator1_core.gds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all cosim test signoff benchmark convert tables layout layout_image crossings wake-cmfb population standin clean
+.PHONY: all cosim test signoff benchmark convert tables layout layout_image crossings wake-cmfb population standin accuracy clean
 
 all: cosim
 
@@ -62,19 +62,29 @@ population: cosim $(GDS)
 	signoff sim -j 6 sweeps/whole_circuit.toml extremes --corner tt,slow,fast --samples 2 --seed 7 --out build/population/mismatch || status=1; \
 	exit $$status
 
+# Accuracy of the decks' options, outside CI: the dc and full-scale decks at every corner with nominal
+# devices, with the decks' options and with the tight reference (benches/tight.inc); every code must equal
+# the reference's or lie one step from it.
+accuracy: cosim $(GDS)
+	status=0; \
+	signoff sim -j 12 sweeps/whole_circuit.toml dc extremes dc_tight extremes_tight --corner tt,slow,fast --samples 0 --out build/accuracy || status=1; \
+	$(PYTHON) scripts/accuracy.py build/accuracy || status=1; \
+	exit $$status
+
 # A whole-circuit run that stopped in the sign-off, run again outside CI from the deck that signoff
 # wrote, with the fallback options: xtrtol 1, which makes the stops rare at 1.7 times the iterations.
-# RUN is its folder under build/signoff/magrest/spec, and FIGURES are its bench's decoder figures.
+# RUN names the stopped run's folder under build/signoff/magrest/spec (make standin RUN=dc/tt_sample_3);
+# the bench's own post command from signoff/magrest.toml decodes it.
 FALLBACK_OPTIONS := method=trap reltol=1e-3 xtrtol=1
-RUN ?= dc/tt_sample_1
-FIGURES ?= --figure error_m300_pct=-0.3 --figure error_p150_pct=0.15 --figure error_p300_pct=0.3
 
 standin:
+	@test -n "$(RUN)" || { echo "make standin RUN=BENCH/CORNER_sample_K names a stopped run"; exit 2; }
 	rm -rf build/standin/$(RUN) && mkdir -p build/standin/$(RUN)
 	cp -P build/signoff/magrest/spec/$(RUN)/run.sp build/signoff/magrest/spec/$(RUN)/cells.spice build/signoff/magrest/spec/$(RUN)/cosim* build/standin/$(RUN)/
 	sed -i 's/^\.options method=.*/.options $(FALLBACK_OPTIONS)/' build/standin/$(RUN)/run.sp
 	cd build/standin/$(RUN) && SPICE_USERINIT_DIR=$(CURDIR)/build/signoff/magrest/spice ngspice -b run.sp > run.log 2>&1
-	$(PYTHON) -m magrest.decoder build/standin/$(RUN)/run.log $(FIGURES)
+	post=$$($(PYTHON) scripts/bench_post.py signoff/magrest.toml $(firstword $(subst /, ,$(RUN)))) && \
+	SIGNOFF_DIR=build/standin/$(RUN) sh -c "$$post"
 
 # wake with the CMFB capacitors 0.3 V above their settled charge, outside CI
 wake-cmfb: cosim $(GDS)

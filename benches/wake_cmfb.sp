@@ -82,23 +82,6 @@ if min(start_excess1, start_excess2) < 0.2
 end
 
 let released_at = 1u
-meas tran started when v(xmacro.rst)=0.6 fall=1
-let start_us = (started - released_at) * 1e6
-echo "start_us = $&start_us"
-
-* analog wake, on the nodes that a conversion needs settled
-let bias1 = v(xmacro.xmod.ib1)
-let bias2 = v(xmacro.xmod.ib2)
-let cm1 = (v(xmacro.xmod.u1p) + v(xmacro.xmod.u1n)) / 2
-let cm2 = (v(xmacro.xmod.u2p) + v(xmacro.xmod.u2n)) / 2
-let control1 = v(xmacro.xmod.xint1.xcore.vctl)
-let control2 = v(xmacro.xmod.xint2.vctl)
-let final_time = started - 10n
-.include analog_wake.inc
-
-compose inputs values 0.3 0
-let decisions = 64
-.include conversions.inc
-rusage traniter tranpoints accept rejected
+.include wake_conversions.inc
 .endc
 .end

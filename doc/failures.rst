@@ -203,6 +203,14 @@ Timestep too small at clock edges
    completed with xtrtol 1 and read 0.000, 0.000 and 0.060 % FS at -0.3, +0.15 and +0.3 V; slow sample 5
    was not run again yet.
 
+Tight reference kept the decks' xtrtol
+   The first ``make accuracy`` run gave the tight decks a second ``.options`` card after the one in
+   macro.inc. Their logs read "Override trtol to 4 for xspice 'A' devices": ngspice 45 keeps the first card's
+   xtrtol, and a small deck with one XSPICE bridge showed the same (timepoints unchanged by a second card
+   with xtrtol 1). The runs were stopped within two minutes. Fix: benches/tight.inc sets reltol and xtrtol
+   with the ``option`` command in a control block ahead of the deck's own, and every tight run's log reads
+   "Override trtol to 1".
+
 Initial time point at the fast corner
    With gear integration the convert run at the fast corner stopped at its initial time point, because uic
    started every node at 0 V with the supplies and references already at their full value. Fix: the

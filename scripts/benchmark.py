@@ -42,7 +42,7 @@ def counts(log):
 
 def main():
     corners = list(spice.corners())
-    span = simulated_us(ROOT / "benches" / "dc.sp")
+    span = simulated_us(ROOT / "benches" / "dc.inc")
     share = CONVERSION_US / span
     print(f"dc deck: {span} us simulated at each corner, nominal devices; one N = 64 conversion is {CONVERSION_US} us")
 
