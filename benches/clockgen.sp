@@ -4,7 +4,7 @@ vclock clocksource 0 pulse(0 {vdd} 100n 1n 1n 249n 500n)
 rclock clocksource clk 1k
 vpd pd 0 pwl(0 {vdd} 1.55u {vdd} 1.551u 0)
 
-xclockgen clk pd p1 p1b p1e p1eb p2 p2b p2e p2eb pc pcb vdd 0 clockgen
+xclockgen clk pd p1 p1b p1e p1eb p2 p2b p2e p2eb pc vdd 0 clockgen
 
 * 0.5 pF of switch gates and wiring on each phase line, 0.1 pF on the strobe
 xload1 p1 0 cap_cmim w=18u l=18u
@@ -16,7 +16,6 @@ xload2b p2b 0 cap_cmim w=18u l=18u
 xload2e p2e 0 cap_cmim w=18u l=18u
 xload2eb p2eb 0 cap_cmim w=18u l=18u
 xloadc pc 0 cap_cmim w=8u l=8u
-xloadcb pcb 0 cap_cmim w=8u l=8u
 
 .options method=gear reltol=1e-4
 
@@ -30,9 +29,9 @@ xloadcb pcb 0 cap_cmim w=8u l=8u
 .nodeset v(xclockgen.lead1d)={vdd} v(xclockgen.lead2d)={vdd} v(xclockgen.late1)=0 v(xclockgen.late2)=0
 .nodeset v(xclockgen.pre1)={vdd} v(xclockgen.pre2)={vdd} v(xclockgen.pre1b)=0 v(xclockgen.pre2b)=0
 .nodeset v(xclockgen.back1a)={vdd} v(xclockgen.back2a)={vdd} v(xclockgen.back1c)={vdd} v(xclockgen.back2c)={vdd}
-.nodeset v(xclockgen.strobe)=0 v(xclockgen.prec)={vdd} v(xclockgen.precb)=0
+.nodeset v(xclockgen.strobe)=0 v(xclockgen.prec)={vdd}
 .csparam supply={vdd}
-.save v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb) v(pc) v(pcb) i(vsupply)
+.save v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb) v(pc) i(vsupply)
 
 .control
 set num_threads=1

@@ -46,7 +46,7 @@ ru2n u2n_source u2n 1k
 vclock clock_source 0 pulse(0 {vdd} 240n 1n 1n 239n 500n)
 rclock clock_source clk 1k
 vpd pd 0 0
-xclockgen clk pd p1 p1b p1e p1eb p2 p2b p2e p2eb pc pcb vdd vss clockgen
+xclockgen clk pd p1 p1b p1e p1eb p2 p2b p2e p2eb pc vdd vss clockgen
 
 * the integrators' switch gates on every phase, as in the clock generator's bench
 xload1 p1 vss cap_cmim w=18u l=18u
@@ -58,7 +58,6 @@ xload2b p2b vss cap_cmim w=18u l=18u
 xload2e p2e vss cap_cmim w=18u l=18u
 xload2eb p2eb vss cap_cmim w=18u l=18u
 xwirepc pc vss cparasitic c=10f
-xwirepcb pcb vss cparasitic c=5f
 
 vclr clr_source 0 pwl(0 0 4600n 0 4601n {vdd} 5100n {vdd} 5101n 0)
 rclr clr_source clr 1k
@@ -74,9 +73,9 @@ rclr clr_source clr 1k
 .nodeset v(xclockgen.lead1d)={vdd} v(xclockgen.lead2d)=0 v(xclockgen.late1)=0 v(xclockgen.late2)={vdd}
 .nodeset v(xclockgen.pre1)={vdd} v(xclockgen.pre2)=0 v(xclockgen.pre1b)=0 v(xclockgen.pre2b)={vdd}
 .nodeset v(xclockgen.back1a)={vdd} v(xclockgen.back2a)=0 v(xclockgen.back1c)={vdd} v(xclockgen.back2c)=0
-.nodeset v(xclockgen.strobe)=0 v(xclockgen.prec)={vdd} v(xclockgen.precb)=0
+.nodeset v(xclockgen.strobe)=0 v(xclockgen.prec)={vdd}
 .nodeset v(p1)=0 v(p1b)={vdd} v(p1e)=0 v(p1eb)={vdd} v(p2)={vdd} v(p2b)=0 v(p2e)={vdd} v(p2eb)=0
-.nodeset v(pc)=0 v(pcb)={vdd} v(q)=0 v(qb)={vdd}
+.nodeset v(pc)=0 v(q)=0 v(qb)={vdd}
 .nodeset v(xgate.nandp)={vdd} v(xgate.andp)=0 v(xgate.nandn)=0 v(xgate.andn)={vdd}
 .nodeset v(dp)=0 v(dpb)={vdd} v(dn)={vdd} v(dnb)=0
 

@@ -1,5 +1,5 @@
 * Two-phase non-overlapping clock generator
-.subckt clockgen clk pd p1 p1b p1e p1eb p2 p2b p2e p2eb pc pcb vdd vss
+.subckt clockgen clk pd p1 p1b p1e p1eb p2 p2b p2e p2eb pc vdd vss
 
 * clock gated by pd
 xgate clk pd clockb vdd vss nor2 wn=1u wp=4u
@@ -31,16 +31,17 @@ xpass2eb early2 pre2eb vdd vss vdd vss tgate w=0.5u
 xdrive2eb pre2eb p2eb vdd vss inv wn=3u wp=6u
 
 * lead of the early phases
-* An RC of kit parts (33 to 42 kohm, 55 fF) sets the lead and the gap rather than gate delays,
-* because it moves far less across the corners than a chain of inverters does.
+* An RC of kit parts (64 um of rppd, 26 to 34 kohm, and 55 fF) sets the lead and the gap rather than
+* gate delays, because it moves far less across the corners than a chain of inverters does. It was
+* 80 um before the edge capacitors below added their own delay.
 xlead1a early1 lead1a vdd vss inv wn=0.5u wp=1u lp=0.2u
-xlead1r lead1a lead1c vss rppd w=0.5u l=80u
+xlead1r lead1a lead1c vss rppd w=0.5u l=64u
 xlead1c lead1c vss cap_cmim w=6u l=6u
 xlead1b lead1c lead1b vdd vss inv wn=0.5u wp=1u lp=0.2u
 xlead1d lead1b lead1d vdd vss inv wn=0.5u wp=1u lp=0.2u
 xlead1e lead1d late1 vdd vss inv wn=1u wp=2u lp=0.2u
 xlead2a early2 lead2a vdd vss inv wn=0.5u wp=1u lp=0.2u
-xlead2r lead2a lead2c vss rppd w=0.5u l=80u
+xlead2r lead2a lead2c vss rppd w=0.5u l=64u
 xlead2c lead2c vss cap_cmim w=6u l=6u
 xlead2b lead2c lead2b vdd vss inv wn=0.5u wp=1u lp=0.2u
 xlead2d lead2b lead2d vdd vss inv wn=0.5u wp=1u lp=0.2u
@@ -61,13 +62,14 @@ xdrive2 pre2 p2 vdd vss inv wn=3u wp=10u lp=0.25u
 xpass2b late2 pre2b vdd vss vdd vss tgate w=0.5u
 xdrive2b pre2b p2b vdd vss inv wn=3u wp=6u
 
-* delayed copies of the main phases for the other phase's enable
+* delayed copies of the main phases for the other phase's enable; 32 um of rppd, where 64 um stood
+* before the edge capacitors added their delay to the non-overlap
 xback1a p1 back1a vdd vss inv wn=0.5u wp=1u lp=0.2u
-xback1r back1a back1c vss rppd w=0.5u l=64u
+xback1r back1a back1c vss rppd w=0.5u l=32u
 xback1c back1c vss cap_cmim w=6u l=6u
 xback1b back1c back1 vdd vss inv wn=0.5u wp=1u lp=0.2u
 xback2a p2 back2a vdd vss inv wn=0.5u wp=1u lp=0.2u
-xback2r back2a back2c vss rppd w=0.5u l=64u
+xback2r back2a back2c vss rppd w=0.5u l=32u
 xback2c back2c vss cap_cmim w=6u l=6u
 xback2b back2c back2 vdd vss inv wn=0.5u wp=1u lp=0.2u
 
@@ -82,7 +84,41 @@ xprec strobe prec vdd vss inv wn=1u wp=2u lp=0.2u
 * (edges of 80 to 160 ps), whole-circuit runs stopped more often with 'timestep too small' at
 * the strobe's edges (design failure notes).
 xdrivec prec pc vdd vss inv wn=0.3u wp=0.8u lp=0.25u
-xpasscb strobe precb vdd vss vdd vss tgate w=0.5u
-xdrivecb precb pcb vdd vss inv wn=1u wp=2u
+
+* Edge capacitors, about 19 fF (3.5 um MIM squares), on every internal node of the generator. With
+* only their few fF of gates and wire these nodes switched in tens of ps, their charge swing lay below
+* ngspice's charge tolerance (10 fC), and whole-circuit runs overshot in Newton at their edges and
+* sometimes stopped (design failure notes). The edges now take a few hundred ps, and the large
+* drivers switch more slowly too. Their delay took the non-overlap to 11.0 ns at slow, over its
+* 10 ns, so the lead and back lines are shorter. The strobe has no complement: nothing used it.
+xedgeclockb clockb vss cap_cmim w=3.5u l=3.5u
+xedgeenable1 enable1 vss cap_cmim w=3.5u l=3.5u
+xedgeenable2 enable2 vss cap_cmim w=3.5u l=3.5u
+xedgeenable1b enable1b vss cap_cmim w=3.5u l=3.5u
+xedgeenable2b enable2b vss cap_cmim w=3.5u l=3.5u
+xedgeearly1 early1 vss cap_cmim w=3.5u l=3.5u
+xedgeearly2 early2 vss cap_cmim w=3.5u l=3.5u
+xedgepre1e pre1e vss cap_cmim w=3.5u l=3.5u
+xedgepre1eb pre1eb vss cap_cmim w=3.5u l=3.5u
+xedgepre2e pre2e vss cap_cmim w=3.5u l=3.5u
+xedgepre2eb pre2eb vss cap_cmim w=3.5u l=3.5u
+xedgelead1a lead1a vss cap_cmim w=3.5u l=3.5u
+xedgelead1b lead1b vss cap_cmim w=3.5u l=3.5u
+xedgelead1d lead1d vss cap_cmim w=3.5u l=3.5u
+xedgelead2a lead2a vss cap_cmim w=3.5u l=3.5u
+xedgelead2b lead2b vss cap_cmim w=3.5u l=3.5u
+xedgelead2d lead2d vss cap_cmim w=3.5u l=3.5u
+xedgelate1 late1 vss cap_cmim w=3.5u l=3.5u
+xedgelate2 late2 vss cap_cmim w=3.5u l=3.5u
+xedgepre1 pre1 vss cap_cmim w=3.5u l=3.5u
+xedgepre1b pre1b vss cap_cmim w=3.5u l=3.5u
+xedgepre2 pre2 vss cap_cmim w=3.5u l=3.5u
+xedgepre2b pre2b vss cap_cmim w=3.5u l=3.5u
+xedgeback1a back1a vss cap_cmim w=3.5u l=3.5u
+xedgeback1 back1 vss cap_cmim w=3.5u l=3.5u
+xedgeback2a back2a vss cap_cmim w=3.5u l=3.5u
+xedgeback2 back2 vss cap_cmim w=3.5u l=3.5u
+xedgestrobe strobe vss cap_cmim w=3.5u l=3.5u
+xedgeprec prec vss cap_cmim w=3.5u l=3.5u
 
 .ends clockgen

@@ -28,4 +28,13 @@ XMdnn dn nandn vss vss sg13_lv_nmos w=3u l=0.13u ng=2
 XMdnp dn nandn vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 XMdbnn dnb andn vss vss sg13_lv_nmos w=3u l=0.13u ng=2
 XMdbnp dnb andn vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+* Edge capacitors, about 19 fF (3.5 um MIM squares), on the gates' internal nodes, not on the
+* DAC lines: their few fF switched in tens of ps and made whole-circuit runs overshoot in Newton
+* (design failure notes).
+XCedgenandp nandp vss cap_cmim w=3.5u l=3.5u
+XCedgenandpx nandpx vss cap_cmim w=3.5u l=3.5u
+XCedgeandp andp vss cap_cmim w=3.5u l=3.5u
+XCedgenandn nandn vss cap_cmim w=3.5u l=3.5u
+XCedgenandnx nandnx vss cap_cmim w=3.5u l=3.5u
+XCedgeandn andn vss cap_cmim w=3.5u l=3.5u
 .ends dacgate

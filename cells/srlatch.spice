@@ -24,4 +24,14 @@ XMcp clrb clr vdd vdd sg13_lv_pmos w=1u l=0.13u
 * estimated wire loads
 XWq q vss cparasitic c=2f
 XWqb qb vss cparasitic c=2f
+* Edge capacitors, about 19 fF (3.5 um MIM squares) on every node: the latch has the whole of
+* phi2 to pass the decision on, and its fast edges made whole-circuit runs overshoot in Newton
+* (design failure notes).
+XCedgeq q vss cap_cmim w=3.5u l=3.5u
+XCedgeqb qb vss cap_cmim w=3.5u l=3.5u
+XCedgeqx qx vss cap_cmim w=3.5u l=3.5u
+XCedgeqy qy vss cap_cmim w=3.5u l=3.5u
+XCedgebx bx vss cap_cmim w=3.5u l=3.5u
+XCedgeby by vss cap_cmim w=3.5u l=3.5u
+XCedgeclrb clrb vss cap_cmim w=3.5u l=3.5u
 .ends srlatch

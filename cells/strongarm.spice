@@ -42,4 +42,12 @@ XWxn xn vss cparasitic c=2f
 * whole-circuit runs stopped more often with 'timestep too small' at the strobe's edges; with it
 * some still do (design failure notes).
 XWtail tail vss cparasitic c=5f
+* Edge capacitors, about 19 fF (3.5 um MIM squares), on the output buffers only: the latch's own
+* regeneration keeps its speed. Without them the buffers switched in tens of ps with a charge swing
+* below ngspice's charge tolerance (10 fC), and whole-circuit runs overshot in Newton at the strobe's
+* edges (design failure notes).
+XCedgebp bufferp vss cap_cmim w=3.5u l=3.5u
+XCedgebn buffern vss cap_cmim w=3.5u l=3.5u
+XCedgeop outp vss cap_cmim w=3.5u l=3.5u
+XCedgeon outn vss cap_cmim w=3.5u l=3.5u
 .ends strongarm

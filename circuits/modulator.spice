@@ -8,7 +8,7 @@ xpdinv pdb pd vdd vss sg13g2_inv_2
 
 * bias and clocks
 xbias ib1 ib2 pd pdb vdd vss bias
-xclk clk pd p1 p1b p1e p1eb p2 p2b p2e p2eb pc pcb vdd vss clockgen
+xclk clk pd p1 p1b p1e p1eb p2 p2b p2e p2eb pc vdd vss clockgen
 
 * loop filter
 xint1 vinp vinn vrefp vrefn vcm u1p u1n p1 p1b p1e p1eb p2 p2b p2e p2eb dp dpb dn dnb rst rstb ib1 pd pdb vdd vss integrator1

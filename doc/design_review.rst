@@ -90,20 +90,17 @@ stands in ``signoff/pending``.
      - The controller's cocotb cases (pulsed start during wake, osr changed while busy) are not built yet
        (``magrest:spec:logic_bench`` in ``signoff/pending``).
    * - RV-1
-     - Whole-circuit runs stopped with 'timestep too small ... cause unrecorded' at clock edges (dc at tt
-       sample 1 at 112.9 us, fast wake at 9.6 us, fast convert at 60.1 us), so a quarter of them gave no
-       figure.
+     - Whole-circuit runs stopped with 'timestep too small' 0.3 to 20 ns after clock edges (dc at tt
+       sample 1 at 112.9 us, fast wake at 9.6 us, fast convert at 60.1 us), so a quarter gave no figure.
      - high
-     - Newton overshot into the kit's PSP model, which has no voltage limiting, where the trapezoidal step
-       grew across a regenerating latch or stepped blind across a straight clock edge or supply ramp, and
-       ngspice retried from the NaN iterate. Not cured. xtrtol 1 with 0.1 ns bench clock edges and
-       ten-piece supply ramps made stops rare (22 of 23 whole-circuit runs completed, design failure
-       notes), but at 1.7 times the Newton iterations a CI run cannot finish in its two hours on 8 cores. The
-       decks keep xtrtol 4 with the new edges and ramps, and in the CI run of cc555a4 two of the 15 dc runs
-       stopped (tt sample 3 and slow sample 5), 9.1 and 13.4 ns after a falling clock edge.
+     - Cause: Newton overshoot into the PSP model, which has no voltage limiting, where a step was too long
+       for a regenerating latch or for the edge of a node too small for the truncation-error control
+       (design failure notes). Attempt 3, edge capacitors of about 19 fF on the clock generator, the
+       comparator's output buffers, the SR latch and the DAC gates, cut the Newton overshoots above 10 V
+       from 240 to 440 to 0 to 28 per 100 cycles for 5 % more iterations, with the decks' options.
      - Every whole-circuit run of CI. A run that stops stands in ``signoff/pending`` as a tool limitation,
-       with ``make standin`` (the stopped deck again with xtrtol 1) as its own check. The runs of attempt 1
-       are ``make population``, ``make wake-cmfb`` and ``make benchmark`` on commit 3e0add8.
+       with ``make standin`` as its own check; ``make accuracy`` compares the decks' options with a tight
+       reference.
    * - RV-2
      - The settle bench read U1 at 230 ns against U1 12 ns later, which reports about a quarter of the
        error of a tail with a 40 ns time constant, and it never showed the outputs' excursion.

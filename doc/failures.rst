@@ -150,58 +150,63 @@ Comparator outputs crossed
    outn drives the latch's active-low set.
 
 Timestep too small at clock edges
-   Whole-circuit runs stopped with 'timestep too small ... cause unrecorded' at clock edges, up to 6 of the
-   15 dc runs of a CI run and some convert and wake runs. Each stop was deterministic for its deck, and any
-   numerical change moved it. Shortest reproducer: the dc deck at tt, mismatch sample 4, as signoff writes it
-   at commit 5cc36f5, stops at 2.85144 us.
+   Whole-circuit runs stopped with 'timestep too small ... cause unrecorded' 0.3 to 20 ns after clock
+   edges: up to 6 of the 15 dc runs of a CI run, and some convert and wake runs. Each stop was
+   deterministic for its deck, and any numerical change moved it. Shortest reproducer: the dc deck at
+   tt, mismatch sample 4, as signoff writes it at commit 5cc36f5, stops at 2.85144 us.
 
-   Cause. The kit's PSP model was wrapped so that every evaluation logs its terminal voltages (a diagnostic
-   outside the project, which leaves the run unchanged). The StrongARM was resolving a few millivolts with a
-   regeneration time constant of about 48 ps, and the truncation-error control, whose tolerance is relative
-   to each node's whole value, tried a step of 125 ps. Near two time constants the trapezoidal update of a
-   regenerating latch is singular: Newton's first iterate put the comparator's outputs at 60 kV, the PSP
-   model, which has no voltage limiting, went to NaN, and ngspice retried every shorter step from that
-   iterate. Across the bench clock's 1 ns straight edge and the supplies' straight 100 ns ramp ngspice also
-   stepped blind until a threshold, and overshot there.
+   Cause. A wrap of the kit's PSP model (a diagnostic outside the project, which leaves the run
+   unchanged) logs every Newton attempt whose terminal voltages pass 10 V, with the device that carries
+   the largest. Where a step is too long for a fast edge, Newton's first iterate overshoots; the PSP model
+   has no voltage limiting, an iterate far enough out gives NaN, and ngspice retries every shorter step
+   from that iterate. Steps grow too long in two places. Across a regenerating latch the trapezoidal
+   update is singular near two time constants (the StrongARM's is about 48 ps, and steps of 64 to 125 ps
+   were seen). And across the edges of small nodes: a node of a few fF that swings 1.2 V moves less
+   charge than ngspice's charge tolerance (10 fC), so the truncation-error control does not see it. The
+   logged devices were the clock generator's internal inverters, the comparator's output buffers, the SR
+   latch, the DAC gates and the switches on the phase lines.
 
-   Attempt 1: a truncation-error tolerance of 1 (xtrtol 1, ngspice's own value for decks with XSPICE
-   devices, where the decks had loosened it to 4), bench clock edges of 0.1 ns with the same 50 % points,
-   and supply and reference ramps of ten 10 ns pieces. Newton attempts above 10 V, logged over the first
-   16 us (about 32 clock cycles) of the dc deck at tt sample 4, slow sample 1 and fast sample 4:
+   Three attempts, each screened by the overshoot log over the first 16 us (about 30 clock cycles) of
+   the dc deck at tt sample 4, slow sample 1 and fast sample 4 (the deck of the CI run of cc555a4, and
+   of commit 5cc36f5 for attempt 1), and then run on a population:
 
-   ============================  =====================  ==========  ==================
-   Options                       Attempts per 100       Largest     Newton iterations
-                                 cycles                             (slow sample 1)
-   ============================  =====================  ==========  ==================
-   landed (xtrtol 4)             296 to 1054, one stop  NaN         43,018
-   xtrtol 2, edges and ramps     226 to 308             108 V       59,631
-   xtrtol 1, edges and ramps     9 to 82                93 V        73,823
-   the same, 1 GHz step guard    3 to 69 (two decks)    23 V        99,772
-   ============================  =====================  ==========  ==================
+   ======================================  ===============  =========  ==========  ====================
+   Attempt                                 Attempts above   Largest    Newton      Population
+                                           10 V, per 100               iterations
+                                           cycles
+   ======================================  ===============  =========  ==========  ====================
+   landed (xtrtol 4)                       240 to 440       103 V      1           2 of 15 CI dc runs
+                                                                                   stop
+   1: xtrtol 1, 0.1 ns clock edges,        9 to 82          93 V       1.7         1 of 23 runs stops
+   ten-piece supply ramps
+   2: chgtol 1e-16 (xtrtol 4)              3 to 103         41 V       2.1         still running
+   3: edge capacitors (design)             0 to 28          25 V       1.05        the CI run of this
+                                                                                   commit
+   ======================================  ===============  =========  ==========  ====================
 
-   The attempts left with xtrtol 1 are a recurring 12 V one 7.8 ns after each rising clock edge at slow and
-   fast, and up to 93 V 14 ns after the falling edge at slow, where phi2 rises and the strobe falls. A step
-   guard in the 25 ns after each falling edge (an isolated capacitor driven by a gated 1 GHz sine) removed
-   the second kind for 35 % more Newton iterations.
+   Attempt 1 ran 22 of 23 whole-circuit runs through on the circuits of commit 3e0add8 (``make
+   population``, ``make wake-cmfb``, ``make benchmark`` and seven dc runs of a CI run); the CI's dc run at
+   tt sample 1 stopped at 114.36 us. At 1.7 times the iterations a CI run needs about 15 CPU hours, more
+   than 8 cores finish in two hours, so the decks went back to xtrtol 4 and kept the edges and ramps.
+   Attempt 2 costs as much as attempt 1; its population, the two decks that stopped in the CI run of
+   cc555a4 and the three full-scale decks at nominal devices, had not finished when this commit went to CI
+   (the three full-scale runs were stopped for lack of cores). Attempt 3 is a design change, about 19 fF of MIM capacitance on
+   every internal node of the clock generator, on the comparator's output buffers (not its latch), on
+   every node of the SR latch and on the DAC gates' internal nodes, which makes each of those edges take a
+   few hundred ps and moves a charge above the tolerance; the strobe's unused complement driver went, and
+   the generator's lead and back lines were shortened (80 to 64 um and 64 to 32 um of rppd) to hold the
+   non-overlap, which the capacitors had taken to 11.0 ns at slow against its 10 ns. It keeps the decks'
+   options. The clockgen bench at slow and fast and the comparator bench at slow meet every row (non-overlap
+   4.25 to 9.02 ns, gaps from p2 to p1e and from p1 to p2e at least 2.04 ns, comparator delay 2.425 ns at
+   slow against 1.31 ns before). Also screened and not taken: chgtol 1e-15 (51 to 75 attempts over the
+   16 us and one of 1867 V), xtrtol 7 with chgtol 1e-16 (39 to 95, up to 312 V), gear at xtrtol 4 (119
+   to 201, 1.6 times the iterations) and gear at xtrtol 1 (2 and 3, 2.3 times).
 
-   On the circuits of commit 3e0add8, 22 whole-circuit runs with attempt 1 completed: the nine of ``make
-   population`` (0, +0.395 and -0.395 V at every corner, nominal devices and mismatch seeds 70001 and
-   70002), the three of ``make wake-cmfb``, the three of ``make benchmark`` and seven dc runs of a CI run.
-   Their codes lie within one step (0.060 % FS at N = 64) of the ideal loop's with nominal devices. One run
-   stopped: the CI's dc run at tt, mismatch sample 1, at 114.36 us, 9.1 ns after a falling clock edge,
-   where phi2 rises and the DAC switches. The same CI run showed that attempt 1 does not fit CI: each dc
-   run took 2,950 to 3,120 CPU seconds (643,000 to 673,000 Newton iterations), the first eight in parallel
-   took 57 minutes of the 8 cores (three benchmark runs shared the machine for the first 17), and from
-   these runs the whole sign-off needs about 15 CPU hours, more than 8 cores finish in CI's two hours. That
-   CI run was stopped after 89 minutes.
-
-   So the decks keep xtrtol 4 with the new clock edges and supply ramps, which cost nothing, and every run
-   that stops in CI stands in ``signoff/pending`` as a tool limitation. ``make standin`` runs the stopped
-   deck again, as signoff wrote it, with xtrtol 1. In the CI run of cc555a4 two of the 15 dc runs stopped:
-   tt sample 3 at 144.86 us and slow sample 5 at 36.36 us, 9.1 and 13.4 ns after a falling clock edge,
-   where phi2 rises, the DAC switches and, at slow, the strobe falls. ``make standin RUN=dc/tt_sample_3``
-   completed with xtrtol 1 and read 0.000, 0.000 and 0.060 % FS at -0.3, +0.15 and +0.3 V; slow sample 5
-   was not run again yet.
+   Every run that stops in CI stands in ``signoff/pending`` as a tool limitation, and ``make standin``
+   runs the stopped deck again, as signoff wrote it, with xtrtol 1. In the CI run of cc555a4 two of the 15
+   dc runs stopped: tt sample 3 at 144.86 us and slow sample 5 at 36.36 us. With xtrtol 1 tt sample 3
+   completed and read 0.000, 0.000 and 0.060 % FS at -0.3, +0.15 and +0.3 V; slow sample 5 had not
+   finished when this commit went to CI.
 
 Tight reference kept the decks' xtrtol
    The first ``make accuracy`` run gave the tight decks a second ``.options`` card after the one in
