@@ -68,7 +68,7 @@ population: cosim $(GDS)
 accuracy: cosim $(GDS)
 	status=0; \
 	signoff sim -j 12 sweeps/whole_circuit.toml dc extremes dc_tight extremes_tight --corner tt,slow,fast --samples 0 --out build/accuracy || status=1; \
-	$(PYTHON) scripts/accuracy.py build/accuracy || status=1; \
+	PYTHONPATH=$(CURDIR) $(PYTHON) scripts/accuracy.py build/accuracy || status=1; \
 	exit $$status
 
 # A whole-circuit run that stopped in the sign-off, run again outside CI from the deck that signoff

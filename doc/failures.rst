@@ -179,9 +179,10 @@ Timestep too small at clock edges
                                                                                    stop
    1: xtrtol 1, 0.1 ns clock edges,        9 to 82          93 V       1.7         1 of 23 runs stops
    ten-piece supply ramps
-   2: chgtol 1e-16 (xtrtol 4)              3 to 103         41 V       2.1         still running
-   3: edge capacitors (design)             0 to 28          25 V       1.05        the CI run of this
-                                                                                   commit
+   2: chgtol 1e-16 (xtrtol 4)              3 to 103         41 V       2.1         2 of 2 runs complete
+   3: edge capacitors (design)             0 to 28          25 V       1.05        27 of 27 runs of
+                                                                                   the CI run of bee92c1
+                                                                                   complete
    ======================================  ===============  =========  ==========  ====================
 
    Attempt 1 ran 22 of 23 whole-circuit runs through on the circuits of commit 3e0add8 (``make
@@ -189,8 +190,10 @@ Timestep too small at clock edges
    tt sample 1 stopped at 114.36 us. At 1.7 times the iterations a CI run needs about 15 CPU hours, more
    than 8 cores finish in two hours, so the decks went back to xtrtol 4 and kept the edges and ramps.
    Attempt 2 costs as much as attempt 1; its population, the two decks that stopped in the CI run of
-   cc555a4 and the three full-scale decks at nominal devices, had not finished when this commit went to CI
-   (the three full-scale runs were stopped for lack of cores). Attempt 3 is a design change, about 19 fF of MIM capacitance on
+   cc555a4 and the three full-scale decks at nominal devices, was cut to the two stopped decks for lack of
+   cores: both completed (776,000 and 867,000 Newton iterations, 2.0 and 2.1 times the landed options).
+   Attempt 3 is a design change, about
+   19 fF of MIM capacitance on
    every internal node of the clock generator, on the comparator's output buffers (not its latch), on
    every node of the SR latch and on the DAC gates' internal nodes, which makes each of those edges take a
    few hundred ps and moves a charge above the tolerance; the strobe's unused complement driver went, and
@@ -204,9 +207,16 @@ Timestep too small at clock edges
 
    Every run that stops in CI stands in ``signoff/pending`` as a tool limitation, and ``make standin``
    runs the stopped deck again, as signoff wrote it, with xtrtol 1. In the CI run of cc555a4 two of the 15
-   dc runs stopped: tt sample 3 at 144.86 us and slow sample 5 at 36.36 us. With xtrtol 1 tt sample 3
-   completed and read 0.000, 0.000 and 0.060 % FS at -0.3, +0.15 and +0.3 V; slow sample 5 had not
-   finished when this commit went to CI.
+   dc runs stopped: tt sample 3 at 144.86 us and slow sample 5 at 36.36 us. With xtrtol 1 both completed:
+   tt sample 3 read 0.000, 0.000 and 0.060 % FS at -0.3, +0.15 and +0.3 V, and slow sample 5 0.000 at all
+   three.
+
+   Cure. Attempt 3 is in the circuits since commit bee92c1. In the CI run of that commit every
+   whole-circuit run completed: the 15 dc runs, three convert, three wake, power and the five powerdown
+   runs. Their dc runs took 380,000 to 421,000 Newton iterations each, against about 380,000 before. The
+   zero-input code moved from -4.3 to +2.9 mV to within one step (0.48 mV) of zero, which the slower edges
+   of the switch drivers likely explain (less charge injected unequally); that is not yet shown by a run of
+   its own. The corner crossings were not run again.
 
 Tight reference kept the decks' xtrtol
    The first ``make accuracy`` run gave the tight decks a second ``.options`` card after the one in
@@ -214,7 +224,11 @@ Tight reference kept the decks' xtrtol
    xtrtol, and a small deck with one XSPICE bridge showed the same (timepoints unchanged by a second card
    with xtrtol 1). The runs were stopped within two minutes. Fix: benches/tight.inc sets reltol and xtrtol
    with the ``option`` command in a control block ahead of the deck's own, and every tight run's log reads
-   "Override trtol to 1".
+   "Override trtol to 1". In that run the six tight runs completed (tt, slow and fast, dc and full-scale
+   decks, on the circuits of commit 6f7ed93). The six runs with the decks' options, started at nice 5 and
+   later held at nice 19 while CI ran, reached signoff's 120-minute limit and were stopped, so no code was
+   compared yet; the three full-scale ones were started again by hand and had not finished at the end of
+   the session.
 
 Initial time point at the fast corner
    With gear integration the convert run at the fast corner stopped at its initial time point, because uic

@@ -27,36 +27,38 @@ D = 2·S·Vref / (N(N + 1)) with Vref = 0.5 V.
 
 ## Results
 
-Every figure below comes from `.ci/run` in a fresh clone of commit cc555a4 (2026-12-22, empty HOME, 85
-minutes on 8 cores, with one stand-in run sharing the machine for the last 57), which runs `signoff run signoff/integrator1_core.toml` and `signoff run signoff/magrest.toml`.
+Every figure below comes from `.ci/run` in a fresh clone of commit bee92c1 (2026-12-22, empty HOME, 95
+minutes on 8 cores, with runs of `make accuracy` and of attempt 2 of the design failure notes sharing the
+machine at nice 19), which runs `signoff run signoff/integrator1_core.toml` and `signoff run signoff/magrest.toml`.
 The first integrator's core (OTA, CMFB, Cs1 and Ci1) is the extracted layout in every bench that uses it; every
 other block is a schematic with estimated wire loads. None is from the model yet. The drawn core's
-configuration gave SIGNOFF PASS and the macro's SIGNOFF FAIL, only because its three dc rows were not yet in `signoff/pending`; they are now, with every other failure of that run already there. Nothing is signed off while a row stands
-in `signoff/pending`.
+configuration gave SIGNOFF PASS and the macro's SIGNOFF OPEN: every failure of that run stands in
+`signoff/pending`. Nothing is signed off while a row stands there.
 
-Two of the 15 dc runs of that CI run stopped in ngspice with 'timestep too small': tt sample 3 at 144.86 us and
-slow sample 5 at 36.36 us, 9.1 and 13.4 ns after a falling clock edge. The cause is known (RV-1 in the design
-review table, and the design failure notes): a Newton iteration overshoots at a clock edge, the kit's PSP model,
-which has no voltage limiting, takes it to NaN, and ngspice retries from that iterate until the minimum step.
-xtrtol 1 makes such stops rare, but at 1.7 times the Newton iterations the sign-off no longer fits CI's two hours,
-so the decks keep xtrtol 4 and the dc rows stand in `signoff/pending` as a tool limitation. `make standin` runs a
-stopped deck again with xtrtol 1. The run took 9.75 CPU hours in all (`.ci/run` prints its own count), against
-the 5 hours of the budget (`ci-time`).
+Every whole-circuit run of that CI run completed, the 15 dc runs among them. Before, ngspice stopped some with
+'timestep too small' (RV-1 in the design review table, and the design failure notes): a Newton iteration
+overshot at a fast edge, the kit's PSP model, which has no voltage limiting, took it to NaN, and ngspice retried
+from that iterate. Edge capacitors of about 19 fF on the internal nodes of the clock generator, the comparator's
+output buffers, the SR latch and the DAC gates (attempt 3) cut those overshoots from 240 to 440 to 0 to 28 per
+100 cycles, for about 5 % more Newton iterations, with the decks' own options (xtrtol 4). The run took 11.7 CPU
+hours in all (`.ci/run` prints its own count), against the 5 hours of the budget (`ci-time`). `make accuracy`
+(the decks' options against a tight reference) has not yet compared a code: its runs with the decks' options hit
+signoff's time limit while CI held the machine (`accuracy` in `signoff/pending`).
 
 | Row | Figure | Limit | Worst | At | Status |
 |---|---|---|---|---|---|
 | conversion_typical | convert.error_pct | ≤ 0.4 % FS | 0.000 | tt | met |
-| conversion | convert.error_pct | ≤ 0.4 % FS | 0.000 | tt, slow, fast | met |
-| dc_error_m300 | dc.error_m300_pct | ≤ 0.4 % FS | 0.120 (13 of 15 runs) | fast samples 1 and 3 | pending (tool): 2 runs stop |
-| dc_error_p150 | dc.error_p150_pct | ≤ 0.4 % FS | 0.060 (13 of 15 runs) | fast sample 5 | pending (tool): 2 runs stop |
-| dc_error_p300 | dc.error_p300_pct | ≤ 0.4 % FS | 0.060 (13 of 15 runs) | every corner | pending (tool): 2 runs stop |
+| conversion | convert.error_pct | ≤ 0.4 % FS | 0.060 | fast | met |
+| dc_error_m300 | dc.error_m300_pct | ≤ 0.4 % FS | 0.120 | tt sample 5 | met |
+| dc_error_p150 | dc.error_p150_pct | ≤ 0.4 % FS | 0.060 | four runs, tt sample 3 first | met |
+| dc_error_p300 | dc.error_p300_pct | ≤ 0.4 % FS | 0.120 | fast sample 2 | met |
 | settling | settle.error_pct | ≤ 0.02 % | 0.0156 | slow | met (core extracted, rest schematic) |
 | settling (drawn core) | settle.error_pct | ≤ 0.02 % | 0.0156 | slow | met (core extracted, its neighbours the bench's own schematics) |
-| power | power.analog_uw | ≤ 200 uW | 83.3 | tt | met |
-| powerdown_current | powerdown.current_ua | ≤ 1 uA | 0.367 | fast | met |
-| powerdown_low_dvdd | powerdown.current_ua | ≤ 1 uA | 0.364 | fast, vdd 1.32 V, dvdd 1.08 V | met (own row) |
-| powerdown_low_vdd | powerdown.current_ua | ≤ 1 uA | 0.309 | fast, vdd 1.08 V, dvdd 1.32 V | met (own row) |
-| wake | wake.error_pct | ≤ 0.4 % FS | 0.060 | every corner | met |
+| power | power.analog_uw | ≤ 200 uW | 85.1 | tt | met |
+| powerdown_current | powerdown.current_ua | ≤ 1 uA | 0.364 | fast | met |
+| powerdown_low_dvdd | powerdown.current_ua | ≤ 1 uA | 0.361 | fast, vdd 1.32 V, dvdd 1.08 V | met (own row) |
+| powerdown_low_vdd | powerdown.current_ua | ≤ 1 uA | 0.306 | fast, vdd 1.08 V, dvdd 1.32 V | met (own row) |
+| wake | wake.error_pct | ≤ 0.4 % FS | 0.120 | fast | met |
 | wake_start | wake.start_us | ≤ 20 us | 12.10 | every corner | met |
 | int1_phase_margin | stability.int1_pm_deg | ≥ 60 deg | 91.1 | fast | met |
 | int1_hold_phase_margin | stability.int1_hold_pm_deg | ≥ 60 deg | 87.7 | fast | met |
@@ -66,14 +68,14 @@ the 5 hours of the budget (`ci-time`).
 | int2_cm_phase_margin | stability.int2_cm_pm_deg | ≥ 45 deg | 72.1 | slow | met |
 | bias_startup | startup.time_us | ≤ 5 us | 0.152 | slow | met |
 | ota1_gm | ota.gm_us | ≥ 130 uS | 157.4 | slow | met (own row) |
-| comparator_delay | comparator.delay_ns | ≤ 5 ns | 1.31 | slow | met (own row) |
+| comparator_delay | comparator.delay_ns | ≤ 5 ns | 2.43 | slow | met (own row) |
 | comparator_signs | comparator.sign_errors | 0 | 0 | every corner | met (own row) |
-| clock_nonoverlap | clockgen.nonoverlap_ns | 3 to 10 ns | 4.06 | fast | met (own row) |
-| strobe_width | clockgen.strobe_ns | ≥ 5 ns | 8.14 | fast | met (own row) |
-| strobe_reset | clockgen.strobe_reset_ns | ≥ 1 ns | 2.28 | fast | met (own row) |
-| strobe_margin | clockgen.strobe_margin_ns | ≥ 50 ns | 238.2 | slow | met (own row) |
-| int1_top_gap | clockgen.gap_p2_p1e_ns | ≥ 1 ns | 2.22 | fast | met (own row) |
-| int2_top_gap | clockgen.gap_p1_p2e_ns | ≥ 1 ns | 2.08 | fast | met (own row) |
+| clock_nonoverlap | clockgen.nonoverlap_ns | 3 to 10 ns | 4.25 to 9.02 | fast to slow | met (own row) |
+| strobe_width | clockgen.strobe_ns | ≥ 5 ns | 8.52 | fast | met (own row) |
+| strobe_reset | clockgen.strobe_reset_ns | ≥ 1 ns | 1.97 | fast | met (own row) |
+| strobe_margin | clockgen.strobe_margin_ns | ≥ 50 ns | 236.8 | slow | met (own row) |
+| int1_top_gap | clockgen.gap_p2_p1e_ns | ≥ 1 ns | 2.12 | fast | met (own row) |
+| int2_top_gap | clockgen.gap_p1_p2e_ns | ≥ 1 ns | 2.05 | fast | met (own row) |
 | bias_powerdown | startup.pd_na | ≤ 50 nA | 17.6 | fast | met (own row) |
 | noise, inl, dynamic_range, agreement_* | model | | | | pending: the model is not built yet |
 | logic_bench, logic_reset, flow_* | controller | | | | pending: not built yet |
@@ -81,7 +83,7 @@ the 5 hours of the budget (`ci-time`).
 The drawn core passes DRC (no violation) and LVS (83 devices and 18 ports match), and its extraction adds
 980 fF of wiring; it covers 69,523 um². Rows marked as own rows are the plan's block budgets, which the project
 holds itself to on top of the specification. The DC errors are the size of the error, with the zero-input code of
-the same run subtracted. The zero-input code (the offset) lies between -4.3 mV and +2.9 mV in the 13 dc runs that completed. With the decks' xtrtol 4 the wake bench's analog settling (analog_us) read 11.59 us at tt, 10.09 us at fast and 2.59 us at slow, where the output common modes wander numerically (listed as `wake-analog`). The block benches were also run at the corner crossings, outside CI
+the same run subtracted. The zero-input code (the offset) lies between -0.48 mV and +0.48 mV (one step at N = 64) in the 15 dc runs; in the CI run of cc555a4, before the edge capacitors, it lay between -4.3 mV and +2.9 mV. With the decks' xtrtol 4 the wake bench's analog settling (analog_us) read 11.59 us at tt, 2.59 us at slow and 2.59 us at fast, where the output common modes wander numerically at tt (listed as `wake-analog`). The corner crossings were last run before the edge capacitors. The block benches were also run at the corner crossings, outside CI
 (the notes on the corner crossings).
 
 Three sets of whole-circuit runs outside CI used xtrtol 1, on commit 3e0add8 (design failure notes).
