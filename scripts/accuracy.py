@@ -12,18 +12,12 @@ import argparse
 import sys
 from pathlib import Path
 
-from magrest.decoder import DecodeError, FULL_SCALE, code_volts, parse, weighted_sum
+from magrest.decoder import FULL_SCALE, DecodeError, code_volts, decode, parse
 
 
 def codes(log, length):
-    """{input volts: weighted sum S} of a run's log."""
-    found = {}
-    for conversion in parse(log.read_text(errors="replace")):
-        code = weighted_sum(conversion.bits(length))
-        if conversion.controller_code != code:
-            raise DecodeError(f"conversion {conversion.index}: controller code {conversion.controller_code}, bitstream {code}")
-        found[conversion.input] = code
-    return found
+    """{input volts: D volts} of a run's log, by the decoder (which checks the controller's codes)."""
+    return decode(parse(log.read_text(errors="replace")), length)
 
 
 def main(argv=None):
@@ -38,8 +32,8 @@ def main(argv=None):
     if not folders:
         sys.exit(f"no run folders of {', '.join(benches)} under {options.out}/spec")
     counts = {"equal": 0, "one step": 0, "more": 0, "incomplete": 0}
-    step = code_volts(2, options.length) / FULL_SCALE * 100.0
-    print(f"{'run':24} {'input V':>8} {'landed S':>9} {'tight S':>8} {'steps':>6}")
+    step_volts = code_volts(2, options.length)
+    print(f"{'run':24} {'input V':>8} {'landed V':>10} {'tight V':>10} {'steps':>6}")
     for folder in folders:
         name = "/".join(folder.parts[-2:])
         try:
@@ -54,10 +48,10 @@ def main(argv=None):
                 counts["incomplete"] += 1
                 print(f"{name:24} {volts:+8.4f} converted on one side only")
                 continue
-            steps = abs(landed[volts] - tight[volts]) // 2
+            steps = round(abs(landed[volts] - tight[volts]) / step_volts)
             counts["equal" if steps == 0 else "one step" if steps == 1 else "more"] += 1
-            print(f"{name:24} {volts:+8.4f} {landed[volts]:9d} {tight[volts]:8d} {steps:6d}")
-    print(f"one step = {step:.4f} % FS at N = {options.length}")
+            print(f"{name:24} {volts:+8.4f} {landed[volts]:+10.6f} {tight[volts]:+10.6f} {steps:6d}")
+    print(f"one step = {step_volts / FULL_SCALE * 100.0:.4f} % FS at N = {options.length}")
     print(f"accuracy: {counts['equal']} equal, {counts['one step']} one step apart, {counts['more']} more, {counts['incomplete']} incomplete")
     if counts["more"] or counts["incomplete"]:
         sys.exit(1)
