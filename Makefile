@@ -65,10 +65,14 @@ population: cosim $(GDS)
 # Accuracy of the decks' options, outside CI: the dc and full-scale decks at every corner with nominal
 # devices, with the decks' options and with the tight reference (benches/tight.inc); every code must equal
 # the reference's or lie one step from it.
+# The six tight runs are the long pole (about three times the deck's iterations), so they start at once on
+# six cores while the six runs with the decks' options share two.
 accuracy: cosim $(GDS)
 	status=0; \
-	signoff sim -j 12 sweeps/whole_circuit.toml dc extremes dc_tight extremes_tight --corner tt,slow,fast --samples 0 --out build/accuracy || status=1; \
-	PYTHONPATH=$(CURDIR) $(PYTHON) scripts/accuracy.py build/accuracy || status=1; \
+	signoff sim -j 6 sweeps/whole_circuit.toml dc_tight extremes_tight --corner tt,slow,fast --samples 0 --out build/accuracy/tight & tight=$$!; \
+	signoff sim -j 2 sweeps/whole_circuit.toml dc extremes --corner tt,slow,fast --samples 0 --out build/accuracy/landed || status=1; \
+	wait $$tight || status=1; \
+	PYTHONPATH=$(CURDIR) $(PYTHON) scripts/accuracy.py build/accuracy/landed build/accuracy/tight || status=1; \
 	exit $$status
 
 # A whole-circuit run that stopped in the sign-off, run again outside CI from the deck that signoff

@@ -150,73 +150,46 @@ Comparator outputs crossed
    outn drives the latch's active-low set.
 
 Timestep too small at clock edges
-   Whole-circuit runs stopped with 'timestep too small ... cause unrecorded' 0.3 to 20 ns after clock
-   edges: up to 6 of the 15 dc runs of a CI run, and some convert and wake runs. Each stop was
-   deterministic for its deck, and any numerical change moved it. Shortest reproducer: the dc deck at
-   tt, mismatch sample 4, as signoff writes it at commit 5cc36f5, stops at 2.85144 us.
+   Whole-circuit runs stopped with 'timestep too small' 0.3 to 20 ns after falling clock edges: up to 6 of
+   the 15 dc runs of a CI run, and some convert and wake runs. Each stop was deterministic for its deck and
+   moved with any numerical change. Reproducer: the dc deck at tt, mismatch sample 4, as signoff writes it
+   at commit 5cc36f5, stops at 2.85144 us.
 
-   Cause. A wrap of the kit's PSP model (a diagnostic outside the project, which leaves the run
-   unchanged) logs every Newton attempt whose terminal voltages pass 10 V, with the device that carries
-   the largest. Where a step is too long for a fast edge, Newton's first iterate overshoots; the PSP model
-   has no voltage limiting, an iterate far enough out gives NaN, and ngspice retries every shorter step
-   from that iterate. Steps grow too long in two places. Across a regenerating latch the trapezoidal
-   update is singular near two time constants (the StrongARM's is about 48 ps, and steps of 64 to 125 ps
-   were seen). And across the edges of small nodes: a node of a few fF that swings 1.2 V moves less
-   charge than ngspice's charge tolerance (10 fC), so the truncation-error control does not see it. The
-   logged devices were the clock generator's internal inverters, the comparator's output buffers, the SR
-   latch, the DAC gates and the switches on the phase lines.
+   Cause. A wrap of the kit's PSP model (a diagnostic outside the project, which leaves the run unchanged)
+   logs every Newton attempt whose terminal voltages pass 10 V. Where a step is too long for a fast edge,
+   the first iterate overshoots; the PSP model has no voltage limiting, an iterate far enough out gives
+   NaN, and ngspice retries each shorter step from that iterate. Steps grow too long across a regenerating
+   latch, where the trapezoidal update is singular near two time constants (about 96 ps for the
+   StrongARM), and across the edges of nodes of a few fF, whose charge stays below ngspice's charge
+   tolerance (10 fC), so the truncation-error control does not see them: the clock generator's inverters,
+   the comparator's output buffers, the SR latch and the DAC gates.
 
-   Three attempts, each screened by the overshoot log over the first 16 us (about 30 clock cycles) of
-   the dc deck at tt sample 4, slow sample 1 and fast sample 4 (the deck of the CI run of cc555a4, and
-   of commit 5cc36f5 for attempt 1), and then run on a population:
+   Cure (commit bee92c1). About 19 fF of MIM capacitance on each of those nodes, not on the latch, so each
+   edge takes a few hundred ps and moves a charge above the tolerance; the decks keep their options. The
+   generator's lead and back lines were shortened (80 to 64 um and 64 to 32 um of rppd) to hold the
+   non-overlap, and every block row holds (clockgen bench at slow and fast, comparator bench at slow).
+   Screens by the overshoot log over the first 16 us (about 30 clock cycles) of the dc deck at tt sample
+   4, slow sample 1 and fast sample 4:
 
-   ======================================  ===============  =========  ==========  ====================
-   Attempt                                 Attempts above   Largest    Newton      Population
+   ======================================  ===============  =========  ==========
+   Candidate                               Attempts above   Largest    Newton
                                            10 V, per 100               iterations
                                            cycles
-   ======================================  ===============  =========  ==========  ====================
-   landed (xtrtol 4)                       240 to 440       103 V      1           2 of 15 CI dc runs
-                                                                                   stop
-   1: xtrtol 1, 0.1 ns clock edges,        9 to 82          93 V       1.7         1 of 23 runs stops
+   ======================================  ===============  =========  ==========
+   before (xtrtol 4)                       240 to 440       103 V      1
+   1: xtrtol 1, 0.1 ns clock edges,        9 to 82          93 V       1.7
    ten-piece supply ramps
-   2: chgtol 1e-16 (xtrtol 4)              3 to 103         41 V       2.1         2 of 2 runs complete
-   3: edge capacitors (design)             0 to 28          25 V       1.05        27 of 27 runs of
-                                                                                   the CI run of bee92c1
-                                                                                   complete
-   ======================================  ===============  =========  ==========  ====================
+   2: chgtol 1e-16                         3 to 103         41 V       2.1
+   3: edge capacitors (taken)              0 to 28          25 V       1.05
+   ======================================  ===============  =========  ==========
 
-   Attempt 1 ran 22 of 23 whole-circuit runs through on the circuits of commit 3e0add8 (``make
-   population``, ``make wake-cmfb``, ``make benchmark`` and seven dc runs of a CI run); the CI's dc run at
-   tt sample 1 stopped at 114.36 us. At 1.7 times the iterations a CI run needs about 15 CPU hours, more
-   than 8 cores finish in two hours, so the decks went back to xtrtol 4 and kept the edges and ramps.
-   Attempt 2 costs as much as attempt 1; its population, the two decks that stopped in the CI run of
-   cc555a4 and the three full-scale decks at nominal devices, was cut to the two stopped decks for lack of
-   cores: both completed (776,000 and 867,000 Newton iterations, 2.0 and 2.1 times the landed options).
-   Attempt 3 is a design change, about
-   19 fF of MIM capacitance on
-   every internal node of the clock generator, on the comparator's output buffers (not its latch), on
-   every node of the SR latch and on the DAC gates' internal nodes, which makes each of those edges take a
-   few hundred ps and moves a charge above the tolerance; the strobe's unused complement driver went, and
-   the generator's lead and back lines were shortened (80 to 64 um and 64 to 32 um of rppd) to hold the
-   non-overlap, which the capacitors had taken to 11.0 ns at slow against its 10 ns. It keeps the decks'
-   options. The clockgen bench at slow and fast and the comparator bench at slow meet every row (non-overlap
-   4.25 to 9.02 ns, gaps from p2 to p1e and from p1 to p2e at least 2.04 ns, comparator delay 2.425 ns at
-   slow against 1.31 ns before). Also screened and not taken: chgtol 1e-15 (51 to 75 attempts over the
-   16 us and one of 1867 V), xtrtol 7 with chgtol 1e-16 (39 to 95, up to 312 V), gear at xtrtol 4 (119
-   to 201, 1.6 times the iterations) and gear at xtrtol 1 (2 and 3, 2.3 times).
+   Also screened and not taken: chgtol 1e-15 (one attempt of 1867 V), xtrtol 7 with chgtol 1e-16 (up to
+   312 V), and gear integration at xtrtol 4 and at xtrtol 1 (1.6 and 2.3 times the iterations). Attempt 1
+   still let 1 of 23 runs stop at 1.7 times the iterations.
 
-   Every run that stops in CI stands in ``signoff/pending`` as a tool limitation, and ``make standin``
-   runs the stopped deck again, as signoff wrote it, with xtrtol 1. In the CI run of cc555a4 two of the 15
-   dc runs stopped: tt sample 3 at 144.86 us and slow sample 5 at 36.36 us. With xtrtol 1 both completed:
-   tt sample 3 read 0.000, 0.000 and 0.060 % FS at -0.3, +0.15 and +0.3 V, and slow sample 5 0.000 at all
-   three.
-
-   Cure. Attempt 3 is in the circuits since commit bee92c1. In the CI run of that commit every
-   whole-circuit run completed: the 15 dc runs, three convert, three wake, power and the five powerdown
-   runs. Their dc runs took 380,000 to 421,000 Newton iterations each, against about 380,000 before. The
-   zero-input code moved from -4.3 to +2.9 mV to within one step (0.48 mV) of zero, which the slower edges
-   of the switch drivers likely explain (less charge injected unequally); that is not yet shown by a run of
-   its own. The corner crossings were not run again.
+   Population: all 27 whole-circuit runs of the CI run of bee92c1 completed, and so did every run outside CI on the same circuits (make
+   population: 0 and ±0.395 V at every corner, nominal devices and two mismatch draws, 9 of 9; make
+   accuracy: 12 of 12, six of them with the tight reference).
 
 Tight reference kept the decks' xtrtol
    The first ``make accuracy`` run gave the tight decks a second ``.options`` card after the one in
@@ -224,11 +197,11 @@ Tight reference kept the decks' xtrtol
    xtrtol, and a small deck with one XSPICE bridge showed the same (timepoints unchanged by a second card
    with xtrtol 1). The runs were stopped within two minutes. Fix: benches/tight.inc sets reltol and xtrtol
    with the ``option`` command in a control block ahead of the deck's own, and every tight run's log reads
-   "Override trtol to 1". In that run the six tight runs completed (tt, slow and fast, dc and full-scale
-   decks, on the circuits of commit 6f7ed93). The six runs with the decks' options, started at nice 5 and
-   later held at nice 19 while CI ran, reached signoff's 120-minute limit and were stopped, so no code was
-   compared yet; the three full-scale ones were started again by hand and had not finished at the end of
-   the session.
+   "Override trtol to 1". A second failure of the same run: its twelve runs shared the machine with a CI
+   run, and the six with the decks' options reached signoff's 120-minute wall-clock limit while starved,
+   so nothing was compared. Fix: ``make accuracy`` starts the six tight runs at once on six cores and the
+   six others on two, and compares them when both sets are done; so run, beside make population, all twelve completed within their limits (the
+   circuits of commit bee92c1).
 
 Initial time point at the fast corner
    With gear integration the convert run at the fast corner stopped at its initial time point, because uic

@@ -21,6 +21,14 @@ from pathlib import Path
 FULL_SCALE = 0.8
 VREF = 0.5
 
+# The error figures of the decks that several benches share, by deck: name and input volts. They follow the
+# inputs that benches/dc.inc and benches/extremes.inc apply, so the benches that run those decks (in CI and
+# outside it) name the deck instead of repeating its figures.
+DECK_FIGURES = {
+    "dc": {"error_m300_pct": -0.3, "error_p150_pct": 0.15, "error_p300_pct": 0.3},
+    "extremes": {"error_p395_pct": 0.395, "error_m395_pct": -0.395},
+}
+
 LINE = re.compile(r"magrest (conversion|decision|controller)\b(.*)$")
 
 
@@ -134,11 +142,12 @@ def main(argv=None):
     parser.add_argument("log", nargs="?", help="the run's log (default: run.log in $SIGNOFF_DIR)")
     parser.add_argument("--length", type=int, default=64, help="decisions per conversion, N")
     parser.add_argument("--figure", action="append", default=[], metavar="NAME=VOLTS", help="an error figure and its input")
+    parser.add_argument("--deck", choices=sorted(DECK_FIGURES), help="the error figures of a shared deck")
     options = parser.parse_args(argv)
 
     path = Path(options.log or Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log")
     try:
-        wanted = {}
+        wanted = dict(DECK_FIGURES.get(options.deck, {}))
         for item in options.figure:
             name, _, volts = item.partition("=")
             wanted[name] = float(volts)

@@ -1,7 +1,7 @@
 """Accuracy of the whole-circuit decks' options against a tight reference (make accuracy).
 
 signoff sim writes each run of a bench to OUT/spec/BENCH/CORNER. Every run of the dc and extremes benches
-(the decks' own options) is paired with the run of BENCH_tight at the same corner (the same sources and
+(the decks' own options, under LANDED) is paired with the run of BENCH_tight at the same corner (under TIGHT) (the same sources and
 measurements under the tight reference options), and each conversion's code is compared between the two:
 equal, one step apart (a weighted sum 2 apart, 0.0601 % FS at N = 64) or more. A run that
 did not complete, on either side, counts as a miss. Exits non-zero on any miss or any code more than one
@@ -22,15 +22,16 @@ def codes(log, length):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("out", type=Path, help="the folder of signoff sim's --out")
+    parser.add_argument("landed", type=Path, help="signoff sim's --out for the runs with the decks' options")
+    parser.add_argument("tight", type=Path, help="signoff sim's --out for the tight reference runs")
     parser.add_argument("--bench", action="append", default=[], help="a bench with a BENCH_tight twin (default: dc and extremes)")
     parser.add_argument("--length", type=int, default=64)
     options = parser.parse_args(argv)
 
     benches = options.bench or ["dc", "extremes"]
-    folders = sorted(path.parent for bench in benches for path in (options.out / "spec" / bench).glob("*/run.sp"))
+    folders = sorted(path.parent for bench in benches for path in (options.landed / "spec" / bench).glob("*/run.sp"))
     if not folders:
-        sys.exit(f"no run folders of {', '.join(benches)} under {options.out}/spec")
+        sys.exit(f"no run folders of {', '.join(benches)} under {options.landed}/spec")
     counts = {"equal": 0, "one step": 0, "more": 0, "incomplete": 0}
     step_volts = code_volts(2, options.length)
     print(f"{'run':24} {'input V':>8} {'landed V':>10} {'tight V':>10} {'steps':>6}")
@@ -38,7 +39,7 @@ def main(argv=None):
         name = "/".join(folder.parts[-2:])
         try:
             landed = codes(folder / "run.log", options.length)
-            tight = codes(folder.parent.parent / f"{folder.parent.name}_tight" / folder.name / "run.log", options.length)
+            tight = codes(options.tight / "spec" / f"{folder.parent.name}_tight" / folder.name / "run.log", options.length)
         except (DecodeError, OSError) as error:
             counts["incomplete"] += 1
             print(f"{name:24} incomplete: {error}")

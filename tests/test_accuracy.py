@@ -26,14 +26,15 @@ def log(conversions, stopped_after=None):
 
 
 def write(out, bench, corner, text):
-    folder = out / "spec" / bench / corner
+    """A run under the folder of its side: OUT/tight for the reference runs, OUT/landed for the others."""
+    folder = out / ("tight" if bench.endswith("_tight") else "landed") / "spec" / bench / corner
     folder.mkdir(parents=True)
     (folder / "run.sp").write_text("deck\n")
     (folder / "run.log").write_text(text)
 
 
 def run(out):
-    return accuracy.main([str(out), "--length", str(LENGTH)])
+    return accuracy.main([str(out / "landed"), str(out / "tight"), "--length", str(LENGTH)])
 
 
 def test_equal_and_one_step_pass(tmp_path, capsys):

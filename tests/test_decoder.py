@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from magrest import decoder
@@ -106,3 +108,19 @@ def test_missing_and_empty_logs_fail(tmp_path):
 
 def test_missing_figure_input_fails():
     assert decoder.main([CASES + "four_decisions.log", "--length", "4", "--figure", "error_p200_pct=0.2"]) == 1
+
+
+@pytest.mark.parametrize("deck", sorted(decoder.DECK_FIGURES))
+def test_deck_figures_follow_the_decks_inputs(deck):
+    # benches/DECK.inc lists its inputs on its compose line; every figure's input must be one of them
+    text = (Path(__file__).resolve().parent.parent / "benches" / f"{deck}.inc").read_text()
+    line = next(line for line in text.splitlines() if line.startswith("compose inputs values"))
+    inputs = {float(value.strip("()")) for value in line.split()[3:]}
+    assert set(decoder.DECK_FIGURES[deck].values()) <= inputs
+    assert 0.0 in inputs
+
+
+def test_main_takes_a_decks_figures(capsys):
+    # the four-decision case has no conversion at -0.3 V, so the dc deck's figures cannot all be made
+    assert decoder.main([CASES + "four_decisions.log", "--length", "4", "--deck", "dc"]) == 1
+    assert "no conversion at -0.3 V" in capsys.readouterr().err

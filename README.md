@@ -42,8 +42,7 @@ from that iterate. Edge capacitors of about 19 fF on the internal nodes of the c
 output buffers, the SR latch and the DAC gates (attempt 3) cut those overshoots from 240 to 440 to 0 to 28 per
 100 cycles, for about 5 % more Newton iterations, with the decks' own options (xtrtol 4). The run took 11.7 CPU
 hours in all (`.ci/run` prints its own count), against the 5 hours of the budget (`ci-time`). `make accuracy`
-(the decks' options against a tight reference) has not yet compared a code: its runs with the decks' options hit
-signoff's time limit while CI held the machine (`accuracy` in `signoff/pending`).
+(the decks' options against a tight reference, below) found every code equal or one step apart.
 
 | Row | Figure | Limit | Worst | At | Status |
 |---|---|---|---|---|---|
@@ -86,14 +85,16 @@ holds itself to on top of the specification. The DC errors are the size of the e
 the same run subtracted. The zero-input code (the offset) lies between -0.48 mV and +0.48 mV (one step at N = 64) in the 15 dc runs; in the CI run of cc555a4, before the edge capacitors, it lay between -4.3 mV and +2.9 mV. With the decks' xtrtol 4 the wake bench's analog settling (analog_us) read 11.59 us at tt, 2.59 us at slow and 2.59 us at fast, where the output common modes wander numerically at tt (listed as `wake-analog`). The corner crossings were last run before the edge capacitors. The block benches were also run at the corner crossings, outside CI
 (the notes on the corner crossings).
 
-Three sets of whole-circuit runs outside CI used xtrtol 1, on commit 3e0add8 (design failure notes).
+Whole-circuit runs outside CI on the circuits of commit bee92c1, with the decks' options (2026-12-22):
 `make population` converted 0, +0.395 and -0.395 V at every corner, with nominal devices and two mismatch draws:
-all nine runs completed. With nominal devices every code lies within one step (0.060 % FS) of the ideal loop's,
-and the errors at ±0.395 V, zero-input code subtracted, read 0.024 to 0.216 % FS over the nine runs.
-`make wake-cmfb` started both CMFBs 0.3 V above their settled charge: at every corner the first conversion read
-0.060 % FS and started 12.10 us after pd fell, and every node's analog wake settled within 3.09 us.
-`make benchmark` gave 148,634, 153,748 and 147,735 Newton iterations per N = 64 conversion at tt, slow and fast
-(the dc deck with nominal devices), 1.7 times those of the decks' xtrtol 4.
+all nine runs completed, and the errors at ±0.395 V, zero-input code subtracted, read 0.024 to 0.156 % FS (the
+ideal loop's own is 0.096). `make accuracy` ran the dc and full-scale decks at every corner with nominal devices
+under the decks' options and under the tight reference (xtrtol 1, reltol 1e-4): all twelve completed, and of the
+21 codes 18 are equal and 3 one step apart (dc fast +0.3 V, full-scale fast ±0.395 V), none further. With the
+decks' options a dc run with nominal devices took 384,446 to 418,684 Newton iterations (about 96,000 to 105,000
+per N = 64 conversion), the tight reference 3.3 to 3.4 times as many. `make wake-cmfb` last ran on commit
+3e0add8, before the edge capacitors, with xtrtol 1: at every corner the first conversion read 0.060 % FS and
+started 12.10 us after pd fell. `make benchmark` and `make crossings` have not been run since the edge capacitors.
 
 ## Getting started
 
