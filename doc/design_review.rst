@@ -99,8 +99,9 @@ stands in ``signoff/pending``.
        comparator's output buffers, the SR latch and the DAC gates, cut the Newton overshoots above 10 V
        from 240 to 440 to 0 to 28 per 100 cycles for 5 % more iterations, with the decks' options.
      - Every whole-circuit run of CI. A run that stops stands in ``signoff/pending`` as a tool limitation,
-       with ``make standin`` as its own check; ``make accuracy`` compares the decks' options with a tight
-       reference.
+       with ``make standin`` as its own check. On the circuits of bee92c1, ``make population`` (9 runs near
+       full scale) completed 9 of 9, and ``make accuracy`` found 18 of 21 codes equal to the tight
+       reference's and 3 one step apart (README, 2026-12-22).
    * - RV-2
      - The settle bench read U1 at 230 ns against U1 12 ns later, which reports about a quarter of the
        error of a tail with a 40 ns time constant, and it never showed the outputs' excursion.
