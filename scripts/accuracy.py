@@ -1,10 +1,10 @@
 """Accuracy of the whole-circuit decks' options against a tight reference (make accuracy).
 
 signoff sim writes each run of a bench to OUT/spec/BENCH/CORNER. Every run of the dc and extremes benches
-(the decks' own options, under LANDED) is paired with the run of BENCH_tight at the same corner (under TIGHT) (the same sources and
-measurements under the tight reference options), and each conversion's code is compared between the two:
-equal, one step apart (a weighted sum 2 apart, 0.0601 % FS at N = 64) or more. A run that
-did not complete, on either side, counts as a miss. Exits non-zero on any miss or any code more than one
+(the decks' own options, under the folder LANDED) is paired with the run of BENCH_tight at the same corner
+under the folder TIGHT (the same sources and measurements under the tight reference options), and each
+conversion's code is compared between the two: equal, one step apart (a weighted sum 2 apart, 0.0601 % FS at
+N = 64) or more. A run that did not complete, on either side, counts as a miss. Exits non-zero on any miss or any code more than one
 step apart.
 """
 

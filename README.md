@@ -29,7 +29,9 @@ D = 2·S·Vref / (N(N + 1)) with Vref = 0.5 V.
 
 Every figure below comes from `.ci/run` in a fresh clone of commit bee92c1 (2026-12-22, empty HOME, 95
 minutes on 8 cores, with runs of `make accuracy` and of attempt 2 of the design failure notes sharing the
-machine at nice 19), which runs `signoff run signoff/integrator1_core.toml` and `signoff run signoff/magrest.toml`.
+machine at nice 19), which runs `signoff run signoff/integrator1_core.toml` and `signoff run signoff/magrest.toml`. The CI
+run of 635aa87 (same circuits and decks, nothing else on the machine) gave the same values: both
+configurations' values.csv were compared and are identical.
 The first integrator's core (OTA, CMFB, Cs1 and Ci1) is the extracted layout in every bench that uses it; every
 other block is a schematic with estimated wire loads. None is from the model yet. The drawn core's
 configuration gave SIGNOFF PASS and the macro's SIGNOFF OPEN: every failure of that run stands in
@@ -40,8 +42,9 @@ Every whole-circuit run of that CI run completed, the 15 dc runs among them. Bef
 overshot at a fast edge, the kit's PSP model, which has no voltage limiting, took it to NaN, and ngspice retried
 from that iterate. Edge capacitors of about 19 fF on the internal nodes of the clock generator, the comparator's
 output buffers, the SR latch and the DAC gates (attempt 3) cut those overshoots from 240 to 440 to 0 to 28 per
-100 cycles, for about 5 % more Newton iterations, with the decks' own options (xtrtol 4). The run took 11.7 CPU
-hours in all (`.ci/run` prints its own count), against the 5 hours of the budget (`ci-time`). `make accuracy`
+100 cycles, for about 5 % more Newton iterations, with the decks' own options (xtrtol 4). The CI run of 635aa87, on a
+clean clone with nothing else on the machine, took 84 minutes on 8 cores and 10.6 CPU hours in all (`.ci/run`
+prints its own count), against the 5 hours of the budget (`ci-time`). `make accuracy`
 (the decks' options against a tight reference, below) found every code equal or one step apart.
 
 | Row | Figure | Limit | Worst | At | Status |
