@@ -6,7 +6,7 @@ COSIM := build/cosim/magrest_ctrl.vvp
 GDS := build/gds/integrator1_core.gds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all cosim test signoff benchmark convert tables layout layout_image crossings wake-cmfb population standin accuracy clean
+.PHONY: all cosim test signoff benchmark convert tables layout layout_image crossings wake-cmfb swing256 population standin accuracy clean
 
 all: cosim
 
@@ -89,6 +89,10 @@ standin:
 	cd build/standin/$(RUN) && SPICE_USERINIT_DIR=$(CURDIR)/build/signoff/magrest/spice ngspice -b run.sp > run.log 2>&1
 	post=$$($(PYTHON) scripts/bench_post.py signoff/magrest.toml $(firstword $(subst /, ,$(RUN)))) && \
 	SIGNOFF_DIR=build/standin/$(RUN) sh -c "$$post"
+
+# the second integrator's swing in N = 256 conversions near full scale, outside CI
+swing256: cosim $(GDS)
+	signoff sim -j 2 sweeps/whole_circuit.toml swing256 --corner slow,fast --out build/swing256
 
 # wake with the CMFB capacitors 0.3 V above their settled charge, outside CI
 wake-cmfb: cosim $(GDS)

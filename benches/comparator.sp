@@ -1,5 +1,9 @@
 Quantizer testbench: clock generator, summer, StrongARM, SR latch and DAC gating
-.options method=gear reltol=1e-4 itl1=1000
+* rshunt ties every node to ground through 1 Tohm. At the slow corner the stack nodes of the gates
+* and the StrongARM's tail float on femtoamps of leakage. Without it 6 to 8 of the 15 operating
+* points there needed gmin stepping, and one went to NaN. It moves the printed figures by 0.4 % at
+* most.
+.options method=gear reltol=1e-4 itl1=1000 rshunt=1e12
 
 * supplies, the StrongARM and latch on their own source for power
 vvdd vdd 0 {vdd}

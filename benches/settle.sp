@@ -98,21 +98,29 @@ lsettled2 settled2 xint2.vctl 1e3
 * Starting guesses, with which the operating point converges directly at every corner and
 * crossing, on the schematic and on the extracted core. Newton is marginal here: dropping or
 * adding a line brought back gmin stepping at one corner or another.
-.nodeset v(u1p)=0.6 v(u1n)=0.6 v(xint1.sump)=0.6 v(xint1.sumn)=0.6 v(xint1.xcore.vctl)=0.3 v(xint1.xcore.vbcm)=0.3
-.nodeset v(u2p)=0.6 v(u2n)=0.6 v(xint2.sump)=0.6 v(xint2.sumn)=0.6 v(xint2.vctl)=0.3 v(xint2.vbcm)=0.3
-.nodeset v(xreplica.foldp)=0.95 v(xreplica.foldn)=0.95 v(xreplica.tail)=0.3 v(vbcmreplica)=0.35
+.nodeset v(u1p)=0.6 v(u1n)=0.6 v(xint1.sump)=0.6 v(xint1.sumn)=0.6 v(xint1.xcore.vctl)=0.25 v(xint1.xcore.vbcm)=0.25
+.nodeset v(u2p)=0.6 v(u2n)=0.6 v(xint2.sump)=0.6 v(xint2.sumn)=0.6 v(xint2.vctl)=0.25 v(xint2.vbcm)=0.25
+.nodeset v(xreplica.foldp)=0.95 v(xreplica.foldn)=0.95 v(xreplica.tail)=0.3 v(vbcmreplica)=0.25
+.nodeset v(xreplica2.foldp)=0.95 v(xreplica2.foldn)=0.95 v(xreplica2.tail)=0.35 v(vbcmreplica2)=0.25
 .nodeset v(xint2.xota.foldp)={vdd-0.2} v(xint2.xota.foldn)={vdd-0.2} v(xint2.xota.sinkp)=0.2 v(xint2.xota.sinkn)=0.2
-.nodeset v(xint2.xota.tail)=0.3 v(xint2.xota.vcp)={vdd-0.66} v(xint2.xota.vcn)=0.6 v(xint2.xota.vbn)=0.3
+.nodeset v(xint2.xota.tail)=0.35 v(xint2.xota.vcp)={vdd-0.7} v(xint2.xota.vcn)=0.5 v(xint2.xota.vbn)=0.3
+.nodeset v(xint2.xota.vbp)={vdd-0.45}
 
 * Replica of the first OTA for its swing limits, on a bias block of its own, inputs and outputs
 * at vcm and its sinks mirrored from vbcm. The core's own devices are not reachable by name once
 * it is extracted.
-xbiasreplica ibiasreplica ibiasspare pd pdb vdd 0 bias
+xbiasreplica ibiasreplica ibiasreplica2 pd pdb vdd 0 bias
 vreplicap replicap vcm 0
 vreplican replican vcm 0
 xreplica vcm vcm replicap replican vbcmreplica vbcmreplica ibiasreplica pd pdb vdd 0 ota k=1
 
+* the second integrator's OTA, on the bias block's second output as in the modulator
+vreplica2p replica2p vcm 0
+vreplica2n replica2n vcm 0
+xreplica2 vcm vcm replica2p replica2n vbcmreplica2 vbcmreplica2 ibiasreplica2 pd pdb vdd 0 ota k=0.25
+
 .save v(u1p) v(u1n) v(xreplica.foldp) v(xreplica.foldn) v(xreplica.sinkp) v(xreplica.sinkn)
+.save v(xreplica2.foldp) v(xreplica2.foldn) v(xreplica2.sinkp) v(xreplica2.sinkn)
 
 .control
 * Swing limits: an output may rise to its folding node less the PMOS cascode's saturation
@@ -124,7 +132,13 @@ let vdsat_bottom = max(@n.xreplica.xmcnp.nsg13_lv_nmos[vdss], @n.xreplica.xmcnn.
 let limit_high = min(v(xreplica.foldp), v(xreplica.foldn)) - vdsat_top
 let limit_low = max(v(xreplica.sinkp), v(xreplica.sinkn)) + vdsat_bottom
 let tail_op = @n.xreplica.xmtail.nsg13_lv_nmos[ids] * 1e6
-set op_figures = ( "$&cm_op" "$&tail_op" "$&vdsat_top" "$&vdsat_bottom" "$&limit_high" "$&limit_low" )
+let sink_margin = min(v(xreplica.sinkp) - @n.xreplica.xmsinkp.nsg13_lv_nmos[vdss], v(xreplica.sinkn) - @n.xreplica.xmsinkn.nsg13_lv_nmos[vdss])
+let vdsat2_top = max(@n.xreplica2.xmcasp.nsg13_lv_pmos[vdss], @n.xreplica2.xmcasn.nsg13_lv_pmos[vdss])
+let vdsat2_bottom = max(@n.xreplica2.xmcnp.nsg13_lv_nmos[vdss], @n.xreplica2.xmcnn.nsg13_lv_nmos[vdss])
+let limit2_high = min(v(xreplica2.foldp), v(xreplica2.foldn)) - vdsat2_top
+let limit2_low = max(v(xreplica2.sinkp), v(xreplica2.sinkn)) + vdsat2_bottom
+let sink2_margin = min(v(xreplica2.sinkp) - @n.xreplica2.xmsinkp.nsg13_lv_nmos[vdss], v(xreplica2.sinkn) - @n.xreplica2.xmsinkn.nsg13_lv_nmos[vdss])
+set op_figures = ( "$&cm_op" "$&tail_op" "$&vdsat_top" "$&vdsat_bottom" "$&limit_high" "$&limit_low" "$&sink_margin" "$&limit2_high" "$&limit2_low" "$&sink2_margin" )
 
 tran 0.5n 3250n 0 2n
 let u1 = v(u1p) - v(u1n)
@@ -170,5 +184,9 @@ echo "swing_high_v = $op_figures[5]"
 echo "swing_low_v = $op_figures[6]"
 echo "headroom_high_mv = $&headroom_high_mv"
 echo "headroom_low_mv = $&headroom_low_mv"
+echo "sink_margin_v = $op_figures[7]"
+echo "swing2_high_v = $op_figures[8]"
+echo "swing2_low_v = $op_figures[9]"
+echo "sink2_margin_v = $op_figures[10]"
 .endc
 .end

@@ -2,7 +2,7 @@ Design review findings
 ======================
 
 The plan was reviewed before any circuit was designed, and again later from the plan and the specification
-alone. A review of the first landing added RV-1 to RV-6, and a review of commit 5cc36f5 added RV-7 to RV-9. Each finding below was shown on a concrete case. The table gives the fix that went into the plan or the
+alone. A review of the first landing added RV-1 to RV-6, a review of commit 5cc36f5 added RV-7 to RV-9, and a review of commit e08bff9 added RV-10 to RV-17. Each finding below was shown on a concrete case. The table gives the fix that went into the plan or the
 design and the test or run that covers it. Where that test is not built yet, the table says so and the item
 stands in ``signoff/pending``.
 
@@ -205,3 +205,77 @@ stands in ``signoff/pending``.
        fast_cold, the shortest of the corners and crossings, so the generator was left as it is.
      - Rows ``int1_top_gap`` and ``int2_top_gap`` (at least 1 ns) on bench ``clockgen`` at every corner, and
        the same bench at the crossings (``make crossings``, recorded in the notes on the corner crossings).
+   * - RV-10
+     - The layout script for the first integrator's core was a small general router: a channel class, a net
+       ranking, automatic slot insertion and rows built from netlist tuples routed any netlist by net name.
+       Its comments claimed quiet nets between the top and bottom plates that included the clocks p1b and p2b.
+     - high
+     - The script was rewritten for this circuit alone, with explicit wires for each net and label comments
+       that say what the drawing does. LAYOUT_RV10
+     - ``signoff run signoff/integrator1_core.toml`` in CI: DRC, LVS and the settle row on the extracted core.
+   * - RV-11
+     - The script drew no dummy transistor, every row ended on an A unit, the pair was one ABBA row beside the
+       tail, and mirror references sat 51 to 131 um from the devices they set.
+     - high
+     - LAYOUT_RV11
+     - DRC and LVS in ``signoff run signoff/integrator1_core.toml``. The new offset row (RV-15) measures the
+       converter's offset on the extracted core with 30 mismatch draws a corner. Mismatch draws come from the
+       device models, so no bench shows a layout gradient.
+   * - RV-12
+     - The capacitor array put both summing nodes in each column, coupling the two virtual grounds by about
+       17.7 fF, and botp-topn (4.42 fF) acted as a wrong-side sampling capacitor. The Cs units sat on the outer
+       rows.
+     - medium
+     - LAYOUT_RV12
+     - The extracted netlist of ``signoff extract signoff/integrator1_core.toml``, read for the couplings, and
+       the settle and dc rows on the extracted core in CI.
+   * - RV-13
+     - Wiring used most of the settling margin (settle at slow 0.0156 % against 0.02 %), the fold, output and
+       summing nodes carried 49, 103 and 57 fF of wire, and a third of the 69,523 um² was empty.
+     - medium
+     - LAYOUT_RV13
+     - Rows ``settling`` (both configurations) and the drawn core's area and wiring figures in
+       ``signoff run signoff/integrator1_core.toml``.
+   * - RV-14
+     - The NMOS cascode gate came from a narrow diode fed by a mirror of ibias, which is 1.7 times larger at fast
+       than at tt, so the low swing limit at fast was 0.487 V against a 0.598 V output common mode. The second
+       integrator uses the same OTA and its U2 peaks at 0.27 V differential at N = 256 (0.31 V with a 2-sigma
+       comparator offset).
+     - medium
+     - The OTA was resized to 4 to 10 um fingers with 2 um long sinks and cascodes, and its vbcm diode carries
+       exactly a sink finger's current. Three ways to set vcn were tried (design failure notes). The narrow
+       diode that was kept leaves the sinks 0.06 to 0.11 V out of triode (0.15 V was the aim) and puts the low
+       swing limit at 0.25 to 0.43 V for the first OTA and 0.26 to 0.45 V for the second at the corners and
+       crossings. The DC gain fell from 60 to 54 to 56 dB at the three corners. SWING256_RV14
+     - Bench ``settle`` prints both OTAs' swing limits from replicas (k = 1 and k = 0.25 on the bias block's
+       second output) and the sinks' margins at every corner. ``make swing256`` runs N = 256 conversions at 0 and
+       ±0.395 V at slow and fast and prints U2 at the end of each phase against the second OTA's limits. Listed
+       as ``ota-swing`` in ``signoff/pending``.
+   * - RV-15
+     - The converter's offset had no measurement behind it. The dc rows' 15 runs hold five mismatch draws, and
+       the first OTA alone spreads 1.18 mV sigma, about 0.44 % FS at three sigma.
+     - medium
+     - A short bench measures the offset on the input path that sets it: the first integrator with its
+       switches, clock generator and DAC gates, on the extracted core, reset and run four cycles at zero input
+       with a DAC pattern that cancels, so U1's drift is the offset. A 2 mV source in series with the OTA's
+       input read +2.047 mV, and a 2 mV input +1.995 mV (known answers, on the schematic). OFFSET_RV15
+     - Row ``offset`` (30 samples at every corner, mean plus and minus three sigma within 5 mV) with the mean
+       and sigma printed by two stretch rows, on bench ``offset`` in CI.
+   * - RV-16
+     - The 46 edge capacitors of about 19 fF were added so that ngspice converges, yet they are circuit parts,
+       and the non-overlap at slow read 9.02 ns against its 10 ns limit with no wiring on the generator.
+     - medium
+     - The generator now carries 5 fF of estimated wiring on each of its 34 internal nodes, and its RC lines'
+       receivers are skewed toward the timed edge. The non-overlap reads 7.85 ns at slow and 3.57 ns at fast_cold
+       (the least), and 8.57 ns at slow with 10 fF a node. The generator's 29 edge capacitors cost 0.55 pF on
+       355 um² of MIM, 1.9 uW at 1.32 V and 2 MHz and 1.9 ns of non-overlap at slow, as written beside them.
+     - Bench ``clockgen`` at every corner (rows ``clock_nonoverlap``, ``strobe_*``, ``int1_top_gap``,
+       ``int2_top_gap``) and at the five crossings by ``make crossings``.
+   * - RV-17
+     - The extracted core held 179 MOS devices where its schematic had 57 instances, because the extraction
+       gives each finger a device and the OTA's mirrors used many 1 um fingers. Every device costs time in every
+       Newton iteration of every whole-circuit run.
+     - low
+     - LAYOUT_RV17
+     - ``make benchmark`` (Newton iterations, MOS devices and CPU seconds per N = 64 conversion) and the CPU
+       figure that ``.ci/run`` prints, recorded in the ``ci-time`` item.

@@ -86,6 +86,35 @@ Bench probes lost in the core split
    benches probe xint1.xcore nodes, and the swing limits come from a replica OTA, because the extracted
    core's devices cannot be reached by name.
 
+OTA short of swing when hot
+   A review found the first OTA's low swing limit at 0.487 V at the fast corner, against an output common mode
+   of 0.598 V. Its NMOS cascodes were 1 um fingers, 3 um long, and their gate came from a 0.15/7 um diode fed
+   by a mirror of ibias, which is 1.7 times larger at fast than at tt. The second integrator uses the same OTA.
+   The OTA was redrawn with fingers of 4 to 10 um (few extracted devices, less narrow-width spread), 2 um long
+   sinks (five 6 um fingers a side) and cascodes (three 6 um fingers), and we tried three ways to set vcn, each
+   judged by the sinks' margin (drain voltage less the PSP model's saturation voltage) and the low swing limit,
+   with the OTA held at vcm on the real bias block at tt, slow, fast, slow_hot, fast_cold and fast_low. The
+   first two ran with the intermediate sizes (four 4 um sinks, 3 um long, and two 4/1 um cascodes a side):
+
+   ========================================  ===================  ================
+   vcn from                                  Sink margin          Low limit, fast
+   ========================================  ===================  ================
+   a cascode finger on a sink finger in      0.013 to 0.150 V     0.50 V
+   triode (4/40 um, gate on vcn)
+   a cascode finger on 120 um of rppd        0.055 to 0.180 V     0.53 V
+   a narrow diode, 0.5/3 um (taken)          0.059 to 0.106 V     0.43 V
+   ========================================  ===================  ================
+
+   The resistor did not track because the beta multiplier's current is not PTAT alone. It is 1.7 times its tt
+   value at fast and half of it at slow, so its drop moved 2.4 times. Long wide diodes moved as much. The
+   narrow diode, whose threshold rises with the narrow-width effect as the sinks' saturation voltage does,
+   spreads least. The sinks then sit 0.06 to 0.11 V out of triode, short of the 0.15 V that was asked for,
+   because a larger margin at fast puts the low limit above 0.45 V, where U2 no longer fits. The vbcm diode
+   was first sized by area and left the outputs 45 to 120 mV above vcm (settle and stability benches). It is now
+   one sink finger carrying ibias, which is a sink finger's own current. The price is DC gain, 54 to 56 dB at
+   the three corners against 60 to 61 dB before, and 47 to 51 dB hot at 1.08 V (``make crossings`` on the OTA
+   bench), where the high swing limit also falls to 0.63 to 0.68 V.
+
 Bias and clocks
 ---------------
 
@@ -116,6 +145,25 @@ Start-up bench that never needed the start-up circuit
    All three dead states started without the start-up device, through charge sharing at pd's edge and through
    leakage. Fix: a fourth case holds the loop dead with the supply up, which at the slow corner takes 11.3 us
    without the start-up device.
+
+Non-overlap with the generator's wiring
+   With 5 fF of estimated wiring on each of the generator's 34 internal nodes, the non-overlap read 10.02 ns
+   at slow against its 10 ns limit. Shortening the RC lines moved slow and fast_cold almost together (24 um of
+   lead line gave 8.25 ns at slow and 3.48 ns at fast_cold), because at slow the supply is only about twice
+   the threshold and the small inverter at the end of each line trips deep in the RC's tail, 1.25 to 1.55 ns
+   after mid-supply (0.39 to 0.53 ns at fast_cold). Fix: each line's receiver is skewed toward the edge that
+   times the non-overlap (a 6 um PMOS on the lead lines, a 3 um NMOS on the back lines), the inverters on that
+   edge are a step wider, and the back line is 36 um. The non-overlap reads 7.85 ns at slow and 3.57 ns at
+   fast_cold, and every clockgen row holds at the three corners and the five crossings (``signoff sim`` of the
+   clockgen bench, 2026-12-22).
+
+Comparator bench operating point at slow
+   With the generator above, one of the comparator bench's 15 operating points at slow went to NaN through
+   every fallback and the run printed nothing. At ss, -40 C and 1.08 V the gates' stack nodes and the
+   StrongARM's tail are held only by femtoamps of leakage, and the landed generator already needed gmin stepping
+   in 6 of the 15. Full start values still failed one. Fix: the bench's options take ``rshunt=1e12``, as the
+   settle and stability benches do. Every operating point then converges directly at every corner and crossing,
+   and on the landed generator the option moves the printed figures by at most 0.4 %.
 
 Layout
 ------
