@@ -26,23 +26,24 @@ xpass2eb early2 pre2eb vdd vss vdd vss tgate w=0.5u
 xdrive2eb pre2eb p2eb vdd vss inv wn=3u wp=6u
 
 * lead of the early phases
-* An RC of kit parts (64 um of rppd, 29 to 36 kohm, and 55 fF) sets the lead and the gap rather than
+* An RC of kit parts (48 um of rppd, 22 to 27 kohm, and 55 fF) sets the lead and the gap rather than
 * gate delays, because it moves far less across the corners than a chain of inverters does. It was
-* 80 um before the edge capacitors below added their own delay.
+* 80 um before the edge capacitors below added their own delay, then 64 um.
 * At the slow corner the supply is about twice the threshold, and a small inverter on an RC trips
 * only deep in its tail. So each line's receiver is skewed toward the edge that times the
 * non-overlap (a 6 um PMOS here, a 3 um NMOS on the back lines), and the inverters on that edge are
 * a step wider. Shortening the lines alone cost the fast corners too much. With the wire loads
 * below, 24 um of lead line and plain receivers gave 8.3 ns of non-overlap at slow and 3.5 ns at
-* fast_cold.
+* fast_cold. The skewed receivers drive 6 um edge capacitors, because with 3.5 um ones their fast
+* edges brought back the whole-circuit stops (design failure notes).
 xlead1a early1 lead1a vdd vss inv wn=0.75u wp=1u lp=0.2u
-xlead1r lead1a lead1c vss rppd w=0.5u l=64u
+xlead1r lead1a lead1c vss rppd w=0.5u l=48u
 xlead1c lead1c vss cap_cmim w=6u l=6u
 xlead1b lead1c lead1b vdd vss inv wn=0.5u wp=6u lp=0.2u
 xlead1d lead1b lead1d vdd vss inv wn=1u wp=2u lp=0.2u
 xlead1e lead1d late1 vdd vss inv wn=1u wp=2u lp=0.2u
 xlead2a early2 lead2a vdd vss inv wn=0.75u wp=1u lp=0.2u
-xlead2r lead2a lead2c vss rppd w=0.5u l=64u
+xlead2r lead2a lead2c vss rppd w=0.5u l=48u
 xlead2c lead2c vss cap_cmim w=6u l=6u
 xlead2b lead2c lead2b vdd vss inv wn=0.5u wp=6u lp=0.2u
 xlead2d lead2b lead2d vdd vss inv wn=1u wp=2u lp=0.2u
@@ -89,9 +90,9 @@ xdrivec prec pc vdd vss inv wn=0.3u wp=0.8u lp=0.25u
 * ngspice's charge tolerance (10 fC), and whole-circuit runs overshot in Newton at their edges and
 * sometimes stopped (design failure notes). The edges now take a few hundred ps, and the large
 * drivers switch more slowly too. The strobe has no complement: nothing used it.
-* The 29 of them cost 0.55 pF on 355 square um of MIM, 1.9 uW at 1.32 V and 2 MHz, and 1.9 ns of
-* non-overlap at slow (0.7 ns at fast). The timing now counts on them, and without them the
-* non-overlap would read 2.9 ns at fast.
+* The 29 of them (four 6 um squares on the skewed receivers) cost about 0.7 pF on 450 square um of
+* MIM, 2.1 uW at 1.32 V and 2 MHz, and 2.5 ns of non-overlap at slow (1.0 ns at fast). The timing
+* counts on them: without them the non-overlap would read 2.6 ns at fast.
 xedgeclockb clockb vss cap_cmim w=3.5u l=3.5u
 xedgeenable1 enable1 vss cap_cmim w=3.5u l=3.5u
 xedgeenable2 enable2 vss cap_cmim w=3.5u l=3.5u
@@ -104,10 +105,10 @@ xedgepre1eb pre1eb vss cap_cmim w=3.5u l=3.5u
 xedgepre2e pre2e vss cap_cmim w=3.5u l=3.5u
 xedgepre2eb pre2eb vss cap_cmim w=3.5u l=3.5u
 xedgelead1a lead1a vss cap_cmim w=3.5u l=3.5u
-xedgelead1b lead1b vss cap_cmim w=3.5u l=3.5u
+xedgelead1b lead1b vss cap_cmim w=6u l=6u
 xedgelead1d lead1d vss cap_cmim w=3.5u l=3.5u
 xedgelead2a lead2a vss cap_cmim w=3.5u l=3.5u
-xedgelead2b lead2b vss cap_cmim w=3.5u l=3.5u
+xedgelead2b lead2b vss cap_cmim w=6u l=6u
 xedgelead2d lead2d vss cap_cmim w=3.5u l=3.5u
 xedgelate1 late1 vss cap_cmim w=3.5u l=3.5u
 xedgelate2 late2 vss cap_cmim w=3.5u l=3.5u
@@ -116,9 +117,9 @@ xedgepre1b pre1b vss cap_cmim w=3.5u l=3.5u
 xedgepre2 pre2 vss cap_cmim w=3.5u l=3.5u
 xedgepre2b pre2b vss cap_cmim w=3.5u l=3.5u
 xedgeback1a back1a vss cap_cmim w=3.5u l=3.5u
-xedgeback1 back1 vss cap_cmim w=3.5u l=3.5u
+xedgeback1 back1 vss cap_cmim w=6u l=6u
 xedgeback2a back2a vss cap_cmim w=3.5u l=3.5u
-xedgeback2 back2 vss cap_cmim w=3.5u l=3.5u
+xedgeback2 back2 vss cap_cmim w=6u l=6u
 xedgestrobe strobe vss cap_cmim w=3.5u l=3.5u
 xedgeprec prec vss cap_cmim w=3.5u l=3.5u
 

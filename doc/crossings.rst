@@ -52,13 +52,11 @@ core included, so the settle figures are not the extracted ones.
 Results
 -------
 
-The figures below come from one ``make crossings`` run on the working tree of 2026-12-21 (before commit
-a8c36ff), except the comparator's and the clock generator's rows: those were run again on the circuits of commit 4a0d529,
-with the strobe as the NOR of the clock and the delayed phi2 and its smaller driver, by ``signoff sim -j 3
-sweeps/crossings.toml comparator`` and ``... clockgen`` at the five crossings (2026-12-21). The two top-plate
-gaps of the clock generator were added to its bench later, and come from one more ``signoff sim -j 2
-sweeps/crossings.toml clockgen`` run at the five crossings on the same clock generator (2026-12-21), which
-gave the table's other clock generator figures again. Phase margins are the lowest of their group.
+The figures below come from ``signoff sim -j 2 sweeps/crossings.toml BENCH`` at the five crossings on the
+circuits of commit 5861def (2026-12-22): the OTA, stability and startup benches as they are, the settle bench
+with ``--schematic`` (its first-integrator core a schematic, as in the earlier runs), and the comparator and
+clock generator benches on the working tree that became that commit. Phase margins are the lowest of their
+group.
 
 .. list-table:: Figures at the crossings
    :header-rows: 1
@@ -72,18 +70,18 @@ gave the table's other clock generator figures again. Phase margins are the lowe
      - fast_wcs
    * - ota.gm_us
      - ota1_gm
-     - 174.5
-     - 266.7
-     - 241.9
-     - 192.7
-     - 223.0
+     - 180.2
+     - 275.2
+     - 251.0
+     - 198.0
+     - 231.0
    * - ota.gain_db
      - none
-     - 56.0
-     - 64.2
-     - 55.4
-     - 60.0
-     - 61.2
+     - 50.7
+     - 56.6
+     - 47.3
+     - 55.6
+     - 53.8
    * - comparator.sign_errors
      - comparator_signs
      - 0
@@ -93,95 +91,116 @@ gave the table's other clock generator figures again. Phase margins are the lowe
      - 0
    * - comparator.delay_ns
      - comparator_delay
-     - 1.21
-     - 0.48
-     - 0.68
-     - 1.27
-     - 0.52
+     - 2.42
+     - 0.90
+     - 1.32
+     - 2.20
+     - 1.09
    * - clockgen.nonoverlap_ns
      - clock_nonoverlap
-     - 7.17
-     - 3.90
-     - 4.60
-     - 5.78
-     - 5.42
+     - 7.68
+     - 3.50
+     - 4.48
+     - 6.21
+     - 4.56
    * - clockgen.gap_p2_p1e_ns
      - int1_top_gap
-     - 4.40
-     - 2.17
-     - 2.69
-     - 3.63
-     - 2.87
+     - 4.37
+     - 1.88
+     - 2.51
+     - 3.57
+     - 2.40
    * - clockgen.gap_p1_p2e_ns
      - int2_top_gap
-     - 4.06
-     - 2.03
-     - 2.50
-     - 3.32
-     - 2.70
+     - 4.33
+     - 1.85
+     - 2.48
+     - 3.53
+     - 2.37
    * - clockgen.strobe_ns
      - strobe_width
-     - 14.6
-     - 7.9
-     - 9.3
-     - 11.9
-     - 10.8
+     - 19.4
+     - 9.0
+     - 11.5
+     - 15.6
+     - 12.2
    * - clockgen.strobe_reset_ns
      - strobe_reset
-     - 4.4
-     - 2.2
-     - 2.7
-     - 3.5
-     - 3.0
+     - 5.9
+     - 2.6
+     - 3.4
+     - 4.6
+     - 3.7
    * - clockgen.strobe_margin_ns
      - strobe_margin
-     - 238.6
-     - 244.1
-     - 242.9
-     - 240.8
-     - 241.7
+     - 236.6
+     - 244.0
+     - 242.2
+     - 239.3
+     - 241.9
    * - clockgen.pd_na
      - none
-     - 3.8
-     - 6.4
-     - 107.0
-     - 0.3
-     - 128.1
+     - 4.2
+     - 7.4
+     - 115.2
+     - 0.2
+     - 138.3
    * - settle.error_pct
      - settling
-     - 0.00013
-     - 0
-     - 0.00040
-     - 0.00080
-     - 0.00013
+     - 0.00022
+     - 0.00009
+     - 0.00157
+     - 0.00018
+     - 0.00022
    * - settle.headroom_high_mv
      - none
-     - -178
-     - 168
-     - -178
-     - -78
-     - 60
+     - -197
+     - 139
+     - -228
+     - -75
+     - 9
    * - settle.headroom_low_mv
      - none
-     - -156
-     - 41
-     - -141
-     - -3
-     - -120
+     - -91
+     - 64
+     - -87
+     - 40
+     - -75
+   * - settle.sink_margin_v
+     - none
+     - 0.096
+     - 0.059
+     - 0.098
+     - 0.070
+     - 0.087
+   * - settle.swing2_high_v
+     - none
+     - 0.675
+     - 1.006
+     - 0.624
+     - 0.809
+     - 0.873
+   * - settle.swing2_low_v
+     - none
+     - 0.416
+     - 0.272
+     - 0.436
+     - 0.275
+     - 0.416
    * - stability, differential
      - int1_phase_margin and the three others
-     - 94.3
-     - 84.8
-     - 90.0
-     - 95.7
-     - 87.5
+     - 95.9
+     - 89.3
+     - 92.8
+     - 100.0
+     - 90.7
    * - stability, common mode
      - int1_cm_phase_margin, int2_cm_phase_margin
-     - 74.9
-     - 75.2
-     - 76.3
-     - 71.9
-     - 75.8
+     - 71.4
+     - 70.5
+     - 71.8
+     - 69.4
+     - 70.5
    * - startup.time_us
      - bias_startup
      - 0.17
@@ -207,18 +226,19 @@ rise to its folding node less the PMOS cascode's saturation voltage and fall to 
 NMOS cascode's, both as the PSP model reports them. Headroom is the distance from the highest peak and the
 lowest trough of u1p and u1n to those limits, so a negative figure means that an output left the swing.
 
-The first OTA is the block closest to its limits when it is hot at 1.08 V. Its DC gain falls to about 56 dB
-and its swing shrinks to 0.46 to 0.71 V (slow_hot) and 0.47 to 0.69 V (fast_low). The largest step settles to
-about 0.71 V and 0.49 V, 10 to 25 mV past the upper edge, and the kick at the start of the integration phase,
-when the DAC moves Cs1's bottom plate, leaves them by about 180 mV for 15 to 20 ns (slow_hot). Settling still
-meets its row there, because the error is taken against the integrator's own final value. What the lost gain
-costs is a gain error that only the DC rows can show, and they are not run at the crossings.
+The OTA is the block closest to its limits when it is hot at 1.08 V. Its DC gain falls to 50.7 dB (slow_hot)
+and 47.3 dB (fast_low), and its swing shrinks to 0.40 to 0.68 V and 0.42 to 0.63 V, where the PMOS side has
+lost most of its room (the second OTA's high limit reads 0.675 and 0.624 V). The kick at the start of the
+integration phase, when the DAC moves Cs1's bottom plate, leaves that swing by up to 228 mV for 15 to 20 ns.
+Settling still meets its row there, because the error is taken against the integrator's own final value. The
+sinks stay 0.059 to 0.098 V out of triode. What the lost gain costs is a gain error that only the DC rows
+can show, and they are not run at the crossings (listed as ``ota-swing``).
 
 Each integrator's top plates leave the summing node when its main phase falls and go to vcm when the other
 early phase rises (p2 then p1e in the first integrator, p1 then p2e in the second). Both gaps are shortest at
-fast_cold, 2.17 and 2.03 ns at mid-supply, against the 1 ns that their rows ask for. The slowest phase edge of
-the bench (10 to 90 %) reads 1.12 ns at slow_hot, where the gaps are 4.40 and 4.06 ns.
+fast_cold, 1.88 and 1.85 ns at mid-supply, against the 1 ns that their rows ask for. The slowest phase edge of
+the bench (10 to 90 %) reads about 1.14 ns at slow_hot, where the gaps are 4.37 and 4.33 ns.
 
-The clock generator's power-down current is highest at fast_wcs (129 nA, 128 nA at the fast corner), where
-its 0.25 um driver PMOS devices leak most; the strobe's NOR added about 14 nA there. The strobe lasts 7.9 to
-14.6 ns, falls 2.2 to 4.4 ns after phi2 has risen and 238.6 to 244.1 ns before phi2 ends at every crossing.
+The clock generator's power-down current is highest at fast_wcs (138 nA, as at the fast corner), where
+its 0.25 um driver PMOS devices leak most. The strobe lasts 9.0 to 19.4 ns, falls 2.6 to 5.9 ns after phi2 has
+risen and 236.6 to 244.0 ns before phi2 ends at every crossing.

@@ -211,13 +211,15 @@ stands in ``signoff/pending``.
        Its comments claimed quiet nets between the top and bottom plates that included the clocks p1b and p2b.
      - high
      - The script was rewritten for this circuit alone, with explicit wires for each net and label comments
-       that say what the drawing does. LAYOUT_RV10
+       that say what the drawing does. It uses no channel, ranking or slot logic.
      - ``signoff run signoff/integrator1_core.toml`` in CI: DRC, LVS and the settle row on the extracted core.
    * - RV-11
      - The script drew no dummy transistor, every row ended on an A unit, the pair was one ABBA row beside the
        tail, and mirror references sat 51 to 131 um from the devices they set.
      - high
-     - LAYOUT_RV11
+     - The pair is a cross-quad, D A B D over D B A D, with tied dummies. The tail is split about its reference
+       XMbn, and XMbp, XMbcm and the ibias diode each sit in the middle of the fingers they set. Every mirror and
+       cascode row ends in a tied dummy at both ends (18 dummies in all).
      - DRC and LVS in ``signoff run signoff/integrator1_core.toml``. The new offset row (RV-15) measures the
        converter's offset on the extracted core with 30 mismatch draws a corner. Mismatch draws come from the
        device models, so no bench shows a layout gradient.
@@ -226,14 +228,26 @@ stands in ``signoff/pending``.
        17.7 fF, and botp-topn (4.42 fF) acted as a wrong-side sampling capacitor. The Cs units sat on the outer
        rows.
      - medium
-     - LAYOUT_RV12
+     - The array is five columns by four rows in a ring of dummies without corner units, tied to vss. The lower
+       two rows are the sump group (Ci from sump to outn, Cs from topn to botn) and the upper two the sumn group,
+       and each group's two Cs units take the middle column at the centroid of its eight Ci units. Top plates run
+       in the row gap inside each group and bottom plates in the column gaps. In the extracted core sump-topp,
+       botp-sump and botp-outn read 0, 0 and 0.03 fF (5.4, 2.9 and 5.5 fF before), and sump-sumn 2.49 fF (2.79).
+       The largest new couplings, sump-topn (6.6 fF) and sump-outn (20.2 fF), lie across a switch that is on in
+       phi2 and in parallel with Ci.
      - The extracted netlist of ``signoff extract signoff/integrator1_core.toml``, read for the couplings, and
        the settle and dc rows on the extracted core in CI.
    * - RV-13
      - Wiring used most of the settling margin (settle at slow 0.0156 % against 0.02 %), the fold, output and
        summing nodes carried 49, 103 and 57 fF of wire, and a third of the 69,523 um² was empty.
      - medium
-     - LAYOUT_RV13
+     - The OTA and CMFB sit beside the array on the output trunks. The core covers 25,103 um² (69,523 before)
+       and its extraction adds 571 fF of wiring (980). foldp and foldn carry 17.4 and 18.7 fF (48.7 and 48.9),
+       topp and topn 16.0 fF each (36.0 and 34.5). The outputs (103 and 102 fF) and summing nodes (59 fF each)
+       were not halved: the array alone, extracted, already gives sump 48.6 fF and outn 77.4 fF, of which 20 fF is
+       each unit's top plate against its own bottom-plate rim, 13 to 16 fF the dummy ring and 29 fF outn's bottom
+       plates to the substrate. Settling at slow reads 0.00566 % against 0.02 % (0.0156 % before), partly
+       because the OTA's folding sources now stay in saturation.
      - Rows ``settling`` (both configurations) and the drawn core's area and wiring figures in
        ``signoff run signoff/integrator1_core.toml``.
    * - RV-14
@@ -265,10 +279,12 @@ stands in ``signoff/pending``.
      - The 46 edge capacitors of about 19 fF were added so that ngspice converges, yet they are circuit parts,
        and the non-overlap at slow read 9.02 ns against its 10 ns limit with no wiring on the generator.
      - medium
-     - The generator now carries 5 fF of estimated wiring on each of its 34 internal nodes, and its RC lines'
-       receivers are skewed toward the timed edge. The non-overlap reads 7.85 ns at slow and 3.57 ns at fast_cold
-       (the least), and 8.57 ns at slow with 10 fF a node. The generator's 29 edge capacitors cost 0.55 pF on
-       355 um² of MIM, 1.9 uW at 1.32 V and 2 MHz and 1.9 ns of non-overlap at slow, as written beside them.
+     - The generator now carries 5 fF of estimated wiring on each of its 34 internal nodes, its RC lines'
+       receivers are skewed toward the timed edge and drive 6 um edge capacitors, and the lead line is 48 um.
+       The non-overlap reads 7.87 ns at slow and 3.50 ns at fast_cold (the least). The generator's 29 edge
+       capacitors cost about 0.7 pF on 450 um² of MIM, 2.1 uW at 1.32 V and 2 MHz and 2.5 ns of non-overlap at
+       slow, as written beside them. A first version with 3.5 um capacitors on the skewed receivers let three dc
+       runs stop in CI (design failure notes).
      - Bench ``clockgen`` at every corner (rows ``clock_nonoverlap``, ``strobe_*``, ``int1_top_gap``,
        ``int2_top_gap``) and at the five crossings by ``make crossings``.
    * - RV-17
@@ -276,6 +292,8 @@ stands in ``signoff/pending``.
        gives each finger a device and the OTA's mirrors used many 1 um fingers. Every device costs time in every
        Newton iteration of every whole-circuit run.
      - low
-     - LAYOUT_RV17
+     - The OTA's fingers are 4 to 10 um wide, so the extracted core holds 111 MOS devices (179 before): the
+       schematic's 93 fingers (61 in the OTA, 32 CMFB switches) and 18 shorted dummies, which the extraction keeps
+       as devices. The aim of about 90 is missed by the dummies.
      - ``make benchmark`` (Newton iterations, MOS devices and CPU seconds per N = 64 conversion) and the CPU
        figure that ``.ci/run`` prints, recorded in the ``ci-time`` item.

@@ -153,9 +153,17 @@ Non-overlap with the generator's wiring
    the threshold and the small inverter at the end of each line trips deep in the RC's tail, 1.25 to 1.55 ns
    after mid-supply (0.39 to 0.53 ns at fast_cold). Fix: each line's receiver is skewed toward the edge that
    times the non-overlap (a 6 um PMOS on the lead lines, a 3 um NMOS on the back lines), the inverters on that
-   edge are a step wider, and the back line is 36 um. The non-overlap reads 7.85 ns at slow and 3.57 ns at
-   fast_cold, and every clockgen row holds at the three corners and the five crossings (``signoff sim`` of the
-   clockgen bench, 2026-12-22).
+   edge are a step wider, and the back line is 36 um. The non-overlap read 7.85 ns at slow and 3.57 ns at
+   fast_cold. That generator brought back the whole-circuit stops: in the CI run of commit 5861def three of
+   the 15 dc runs stopped with 'timestep too small' 9 to 12 ns after a falling clock edge (fast sample 1 at
+   7.36 us, tt sample 1 at 44.86 us, tt sample 3 at 82.36 us), where every run of the landed generator had
+   completed. The 6 um PMOS and 3 um NMOS receivers switched their 19 fF edge capacitors several times faster
+   than the other nodes. The stopped fast deck, cut to 8 us, stopped again at 7.36 us as signoff wrote it and
+   completed with the landed receivers, with 6 um edge capacitors on the four receiver outputs, and with them
+   on the two lead receivers alone (21,600 to 22,100 Newton iterations to 8 us). Fix: 6 um edge capacitors on
+   the four receiver outputs, whose delay took the non-overlap at slow to 8.55 ns, and a 48 um lead line. The
+   non-overlap reads 7.87 ns at slow and 3.50 ns at fast_cold, and every clockgen row holds at the three
+   corners and the five crossings (``signoff sim`` of the clockgen bench, 2026-12-22).
 
 Comparator bench operating point at slow
    With the generator above, one of the comparator bench's 15 operating points at slow went to NaN through
@@ -182,6 +190,32 @@ Settling missed on the first extracted core
    summing nodes next to the array, and Ci units strapped plate to plate so only the lowest unit of each
    column needs a trunk. With the new settle bench the attempts read 0.0230, 0.0218, 0.0179 and
    0.0155 %.
+
+Old floorplan of the drawn core
+   The first drawn core routed its nets through channels of Metal3 rails joined by Metal4 trunks, drew no
+   dummy transistors and put both summing nodes in each column of the capacitor array. Extracted, it covered
+   69,523 um², a third of it empty, with 179 MOS devices (one for each 1 um finger) and 980 fF of wiring: 49 fF
+   on each fold node, 103 fF on each output, 57 fF on each summing node and 17.7 fF between the two virtual
+   grounds and their top plates. Settling read 0.0156 % at slow against 0.02 %. Fix: the core was redrawn by a
+   script with explicit wiring for each net, a cross-quad pair, dummies at the ends of every row, references in
+   the middle of the devices they set and the array grouped by summing node. It covers 25,103 um² with 111
+   devices (18 of them dummies) and 571 fF of wiring, 17 to 19 fF on each fold node, and settles to 0.00566 % at
+   slow (``signoff run signoff/integrator1_core.toml``). The outputs and summing nodes keep 102 and 59 fF,
+   because the units' own top-plate rims, the dummy ring and the bottom plates' substrate capacitance already
+   give 77 and 49 fF in the array alone.
+
+Drops colliding where two rows share rails
+   Two stacked transistor rows that reach one pair of rails from both sides merged vias and broke Metal2 spacing,
+   and no finger pitch avoided it. Fix: one row comes to the rails on Metal1 and the other on Metal2, and the
+   rows' patterns and offsets keep every drop of one clear of the other's vias.
+
+Gate contacts beside Metal2 drops
+   Gate-bar contacts placed in the gap beside a Metal2 drain drop failed Metal2 spacing. Fix: they sit on the
+   side where the strip leaves the other way, and the split vctl bar is joined over XMbcm on Metal1.
+
+Cells placed at the origin
+   ``pya.DTrans(60, 0)`` with whole-number arguments is not read as a displacement, so a test placed every unit
+   at the origin. Fix: positions go through ``pya.DTrans(pya.DVector(x, y))``.
 
 Whole circuit
 -------------
