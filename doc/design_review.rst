@@ -38,8 +38,10 @@ stands in ``signoff/pending``.
      - medium
      - a2 = 1/4 and b2 = 16 (Ci2 = 1 pF, C2 = 16 Cu). U2 then peaks at 0.27 V and the comparator sees
        at most 0.23 V.
-     - The circuits use these values. The model sweep with comparator offset and the N = 256 transistor run at
-       +0.395 V are not built yet (``magrest:spec:inl`` and the model rows in ``signoff/pending``).
+     - The circuits use these values. ``make swing256`` (N = 256 at 0 and ±0.395 V, outside CI) reads U2 at the
+       end of each phase within ±0.155 V differential and at least 96 mV inside the second OTA's swing limits at
+       fast; the slow runs stopped part way and read 140 mV inside (README). The model sweep with comparator
+       offset is not built yet (the model rows in ``signoff/pending``).
    * - DR-4
      - A controller that captures one edge early reads +0.3 V as 0.29038 V after zero subtraction
        (-1.20 % FS), and the decks never checked the controller's code.
@@ -101,7 +103,12 @@ stands in ``signoff/pending``.
      - Every whole-circuit run of CI. A run that stops stands in ``signoff/pending`` as a tool limitation,
        with ``make standin`` as its own check. On the circuits of bee92c1, ``make population`` (9 runs near
        full scale) completed 9 of 9, and ``make accuracy`` found 18 of 21 codes equal to the tight
-       reference's and 3 one step apart (README, 2026-12-22).
+       reference's and 3 one step apart (README, 2026-12-22). The stops came back with the resized OTA, the
+       matched core and the clock generator's wiring: three dc runs in the CI run of 5861def and one dc and one
+       wake run in that of 20f3e47 (design failure notes). A rebuilt overshoot log counted 235 to 287 attempts
+       per 100 cycles on the redrawn circuits, mostly at the StrongARM's precharge just after p2 rises; attempt
+       4 screened six caps and took none (design failure notes). They stand as tool rows in
+       ``signoff/pending``, with ``make standin`` as their own check.
    * - RV-2
      - The settle bench read U1 at 230 ns against U1 12 ns later, which reports about a quarter of the
        error of a tail with a 40 ns time constant, and it never showed the outputs' excursion.
@@ -166,8 +173,10 @@ stands in ``signoff/pending``.
        integration these settled within 3.1 us (fast) and 2.6 us (slow), which set the count. With the decks'
        xtrtol 4 the output common modes wander numerically by more than 1 mV, so in the CI run of cc555a4
        ``analog_us`` read 11.59 us at tt, 10.09 us at fast and 2.59 us at slow; with xtrtol 1 (``make wake-cmfb``, CMFBs
-       started 0.3 V above their settled charge) every corner settled within 3.09 us (listed as
-       ``wake-analog``). The first conversion after the wake meets the wake row at every corner.
+       started 0.3 V above their settled charge) every corner settled within 3.09 us. On the circuits of
+       commit 20f3e47 ``make wake-cmfb`` with the decks' own options settled every node within 2.59 us at every
+       corner and the first conversion read 0.060 % FS (2026-12-23). The first conversion after the wake meets
+       the wake row at every corner.
      - Bench ``wake`` prints ``analog_us`` and each node's time at every corner, and ``start_us``
        against the wake_start row.
    * - RV-7
@@ -260,7 +269,7 @@ stands in ``signoff/pending``.
        exactly a sink finger's current. Three ways to set vcn were tried (design failure notes). The narrow
        diode that was kept leaves the sinks 0.06 to 0.11 V out of triode (0.15 V was the aim) and puts the low
        swing limit at 0.25 to 0.43 V for the first OTA and 0.26 to 0.45 V for the second at the corners and
-       crossings. The DC gain fell from 60 to 54 to 56 dB at the three corners. SWING256_RV14
+       crossings. The DC gain fell from 60 to 54 to 56 dB at the three corners. In ``make swing256`` U2 at the end of each phase stays within ±0.155 V differential, at least 96 mV inside the second OTA's limits at fast (three conversions complete) and 140 mV at slow, whose runs stopped 250 cycles into +0.395 V and 90 cycles into -0.395 V (README).
      - Bench ``settle`` prints both OTAs' swing limits from replicas (k = 1 and k = 0.25 on the bias block's
        second output) and the sinks' margins at every corner. ``make swing256`` runs N = 256 conversions at 0 and
        ±0.395 V at slow and fast and prints U2 at the end of each phase against the second OTA's limits. Listed
@@ -272,7 +281,11 @@ stands in ``signoff/pending``.
      - A short bench measures the offset on the input path that sets it: the first integrator with its
        switches, clock generator and DAC gates, on the extracted core, reset and run four cycles at zero input
        with a DAC pattern that cancels, so U1's drift is the offset. A 2 mV source in series with the OTA's
-       input read +2.047 mV, and a 2 mV input +1.995 mV (known answers, on the schematic). OFFSET_RV15
+       input read +2.047 mV, and a 2 mV input +1.995 mV (known answers, on the schematic). In the CI run of
+       20f3e47 the mean reads +0.31 to +0.34 mV and the sigma 1.20 to 1.22 mV at the three corners, so the mean
+       plus and minus three sigma spans -3.34 to +3.97 mV. The zero-input codes of that run's dc runs spread
+       about twice as wide over their five draws, which is not explained yet (``offset-spread`` in
+       ``signoff/pending``).
      - Row ``offset`` (30 samples at every corner, mean plus and minus three sigma within 5 mV) with the mean
        and sigma printed by two stretch rows, on bench ``offset`` in CI.
    * - RV-16

@@ -273,6 +273,54 @@ Timestep too small at clock edges
    population: 0 and ±0.395 V at every corner, nominal devices and two mismatch draws, 9 of 9; make
    accuracy: 12 of 12, six of them with the tight reference).
 
+Stops back on the redrawn core
+   With the resized OTA, the matched core (111 extracted devices, less wiring on the fold nodes) and the clock
+   generator's wiring, whole-circuit runs stopped again with 'timestep too small': three dc runs in the CI run
+   of 5861def, 9 to 12 ns after a falling clock edge, where p2 rises and Cs1 meets the summing node, and in
+   that of 20f3e47 the dc run at tt sample 3 (101.86 us, 12.5 ns after a falling edge) and the wake run at slow
+   (5.04 us, 40 ns after pd was released). Outside CI the tt deck with nominal devices stopped at 29.36 us
+   in both ``make benchmark`` and ``make population``, whose decks share their first 45 us, and the slow deck of
+   the population's first mismatch draw at 73.87 us. Each stop repeats exactly. The CI run of e6f7b0e stopped
+   at the same two points.
+
+   Diagnosis (2026-12-23, outside the project). The wake deck at slow, cut to 5.5 us, stops at 5.04 us in one
+   minute; the tt deck with every node saved stops at 29.363 us as before. At that point p2 has risen 3 ns
+   earlier and the strobe is falling, so the StrongARM's precharge starts while Cs1 meets the summing node; at
+   5.04 us in the wake deck the bias block's start-up node has ramped for 35 ns in 10 ns steps and the core
+   kicks. The overshoot log was rebuilt: a copy of the kit's PSP103 Verilog-A with one line that prints every
+   evaluation whose terminal voltages pass 10 V, compiled with OpenVAF (it moves the numerics: the wake deck
+   runs past 5.04 us with it). Over the first 30 us (60 cycles) of the tt deck and of the dc deck at tt sample
+   3 it logged 141 and 172 Newton attempts past 10 V in 15 and 14 events, 235 and 287 attempts per 100
+   cycles, back at the level before the edge capacitors (240 to 440; 0 to 28 on the circuits of bee92c1, by
+   the first log, which wrapped the kit's binary): the StrongARM at the strobe's fall (latch
+   nodes at 150 to 224 V and its clock at 23 V in one iterate), the DAC gates and the first integrator's DAC
+   switches at their edges, the second OTA's internal nodes, and in the wake deck the bias block's start-up.
+   Reading ngspice's transient driver (DCtran in the ngspice source) shows why one overshoot can end a run:
+   after a step that does not converge it only cuts the step by 8 and retries, so the next Newton solve starts
+   from the last iterate; the kit's PSP model has no voltage limiting, so an iterate that reached NaN stays NaN
+   down to the smallest step.
+
+   Attempt 4 screened caps that a designer could add, each on the two decks, by the rebuilt log:
+
+   ========================================  =====================  =====================
+   Candidate                                 tt deck: attempts /    dc deck, tt sample 3:
+                                             events                 attempts / events
+   ========================================  =====================  =====================
+   as landed                                 141 / 15               172 / 14
+   9 fF on the StrongARM's xp and xn         72 / 14                126 / 13
+   9 fF on its latch nodes                   151 / 9                not run
+   both                                      137 / 11               213 / 17
+   19 fF on the StrongARM's clock pc         117 / 16               not run
+   19 fF on the bias start-up node           87 / 10                1019 / 54
+   ========================================  =====================  =====================
+
+   The start-up cap took the wake deck at slow (first 8 us) from 20 attempts to 2, but in the dc deck the
+   second OTA's internal nodes then overshot at nearly every clock edge of the first 10 us, while the bias
+   starts; why was not traced. 37 fF on the bias block's vcn gave 59 in the wake deck. No candidate lowered
+   the events in both decks, so none was taken. Not fixed: the rows stand as tool rows in ``signoff/pending``
+   with ``make standin`` (xtrtol 1) as their own check; a tighter tolerance for every run (1.7 times the
+   iterations) does not fit CI's time.
+
 Tight reference kept the decks' xtrtol
    The first ``make accuracy`` run gave the tight decks a second ``.options`` card after the one in
    macro.inc. Their logs read "Override trtol to 4 for xspice 'A' devices": ngspice 45 keeps the first card's

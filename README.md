@@ -27,77 +27,91 @@ D = 2·S·Vref / (N(N + 1)) with Vref = 0.5 V.
 
 ## Results
 
-Every figure below comes from `.ci/run` in a fresh clone of commit bee92c1 (2026-12-22, empty HOME, 95
-minutes on 8 cores, with runs of `make accuracy` and of attempt 2 of the design failure notes sharing the
-machine at nice 19), which runs `signoff run signoff/integrator1_core.toml` and `signoff run signoff/magrest.toml`. The CI
-run of 635aa87 (same circuits and decks, nothing else on the machine) gave the same values: both
-configurations' values.csv were compared and are identical.
-The first integrator's core (OTA, CMFB, Cs1 and Ci1) is the extracted layout in every bench that uses it; every
-other block is a schematic with estimated wire loads. None is from the model yet. The drawn core's
-configuration gave SIGNOFF PASS and the macro's SIGNOFF OPEN: every failure of that run stands in
-`signoff/pending`. Nothing is signed off while a row stands there.
+Every figure below comes from `.ci/run` in a fresh clone of commit e6f7b0e (2026-12-23, empty HOME, 8 cores
+shared with stand-in and outside runs at nice 10 and 19, 46 minutes), which runs `signoff run
+signoff/integrator1_core.toml` and `signoff run signoff/magrest.toml`. Its values.csv of both configurations are
+identical to those of the CI run of 20f3e47, which had the same circuits and decks. The first integrator's core
+(OTA, CMFB, Cs1 and Ci1) is the extracted layout in every bench that uses it. Every other block is a schematic
+with estimated wire loads, and none is from the model yet. The drawn core's configuration gave SIGNOFF PASS and
+the macro's SIGNOFF OPEN: every failure of that run stands in `signoff/pending`, the two whole-circuit runs that
+ngspice stopped among them as tool rows. Nothing is signed off while a row stands there.
 
-Every whole-circuit run of that CI run completed, the 15 dc runs among them. Before, ngspice stopped some with
-'timestep too small' (RV-1 in the design review table, and the design failure notes): a Newton iteration
-overshot at a fast edge, the kit's PSP model, which has no voltage limiting, took it to NaN, and ngspice retried
-from that iterate. Edge capacitors of about 19 fF on the internal nodes of the clock generator, the comparator's
-output buffers, the SR latch and the DAC gates (attempt 3) cut those overshoots from 240 to 440 to 0 to 28 per
-100 cycles, for about 5 % more Newton iterations, with the decks' own options (xtrtol 4). The CI run of 635aa87, on a
-clean clone with nothing else on the machine, took 84 minutes on 8 cores and 10.6 CPU hours in all (`.ci/run`
-prints its own count), against the 5 hours of the budget (`ci-time`). `make accuracy`
-(the decks' options against a tight reference, below) found every code equal or one step apart.
+The OTA was redrawn with few, wide fingers, and the core was laid out again as a matched array (the design
+review table, RV-10 to RV-17). The extracted core holds 111 MOS devices where 179 stood before, and the CI run
+took 5.8 CPU hours (`.ci/run` prints its own count) where that of 635aa87 took 10.6. Two of its 27 whole-circuit
+runs stopped with 'timestep too small': the dc run at tt sample 3 at 101.86 us and the wake run at slow 40 ns
+after pd was released. In the CI run of 5861def, with an earlier clock generator, three dc runs had stopped
+(design failure notes). These are the Newton overshoots to NaN of RV-1, which the edge capacitors had
+cured for the earlier circuits; on the redrawn circuits they come back mostly at the StrongARM's precharge,
+just after p2 rises, and a fourth attempt found no cap that lowers them in both decks screened (design
+failure notes). `make standin` reruns each stopped deck with xtrtol 1.
 
 | Row | Figure | Limit | Worst | At | Status |
 |---|---|---|---|---|---|
 | conversion_typical | convert.error_pct | ≤ 0.4 % FS | 0.000 | tt | met |
-| conversion | convert.error_pct | ≤ 0.4 % FS | 0.060 | fast | met |
-| dc_error_m300 | dc.error_m300_pct | ≤ 0.4 % FS | 0.120 | tt sample 5 | met |
-| dc_error_p150 | dc.error_p150_pct | ≤ 0.4 % FS | 0.060 | four runs, tt sample 3 first | met |
-| dc_error_p300 | dc.error_p300_pct | ≤ 0.4 % FS | 0.120 | fast sample 2 | met |
-| settling | settle.error_pct | ≤ 0.02 % | 0.0156 | slow | met (core extracted, rest schematic) |
-| settling (drawn core) | settle.error_pct | ≤ 0.02 % | 0.0156 | slow | met (core extracted, its neighbours the bench's own schematics) |
-| power | power.analog_uw | ≤ 200 uW | 85.1 | tt | met |
-| powerdown_current | powerdown.current_ua | ≤ 1 uA | 0.364 | fast | met |
-| powerdown_low_dvdd | powerdown.current_ua | ≤ 1 uA | 0.361 | fast, vdd 1.32 V, dvdd 1.08 V | met (own row) |
-| powerdown_low_vdd | powerdown.current_ua | ≤ 1 uA | 0.306 | fast, vdd 1.08 V, dvdd 1.32 V | met (own row) |
-| wake | wake.error_pct | ≤ 0.4 % FS | 0.120 | fast | met |
-| wake_start | wake.start_us | ≤ 20 us | 12.10 | every corner | met |
-| int1_phase_margin | stability.int1_pm_deg | ≥ 60 deg | 91.1 | fast | met |
-| int1_hold_phase_margin | stability.int1_hold_pm_deg | ≥ 60 deg | 87.7 | fast | met |
-| int1_cm_phase_margin | stability.int1_cm_pm_deg | ≥ 45 deg | 92.3 | slow | met |
-| int2_phase_margin | stability.int2_pm_deg | ≥ 60 deg | 90.8 | fast | met |
-| int2_hold_phase_margin | stability.int2_hold_pm_deg | ≥ 60 deg | 88.3 | fast | met |
-| int2_cm_phase_margin | stability.int2_cm_pm_deg | ≥ 45 deg | 72.1 | slow | met |
+| conversion | convert.error_pct | ≤ 0.4 % FS | 0.000 | every corner | met |
+| dc_error_m300 | dc.error_m300_pct | ≤ 0.4 % FS | 0.120 | fast samples 2 and 3 | 14 of 15 runs, pending (tool) |
+| dc_error_p150 | dc.error_p150_pct | ≤ 0.4 % FS | 0.000 | every run | 14 of 15 runs, pending (tool) |
+| dc_error_p300 | dc.error_p300_pct | ≤ 0.4 % FS | 0.060 | six runs | 14 of 15 runs, pending (tool) |
+| settling | settle.error_pct | ≤ 0.02 % | 0.00566 | slow | met (core extracted, rest schematic) |
+| settling (drawn core) | settle.error_pct | ≤ 0.02 % | 0.00566 | slow | met (core extracted, its neighbours the bench's own schematics) |
+| power | power.analog_uw | ≤ 200 uW | 129.3 | tt | met |
+| powerdown_current | powerdown.current_ua | ≤ 1 uA | 0.500 | fast | met |
+| powerdown_low_dvdd | powerdown.current_ua | ≤ 1 uA | 0.497 | fast, vdd 1.32 V, dvdd 1.08 V | met (own row) |
+| powerdown_low_vdd | powerdown.current_ua | ≤ 1 uA | 0.429 | fast, vdd 1.08 V, dvdd 1.32 V | met (own row) |
+| wake | wake.error_pct | ≤ 0.4 % FS | 0.060 | tt and fast | slow stopped, pending (tool) |
+| wake_start | wake.start_us | ≤ 20 us | 12.10 | tt and fast | slow stopped, pending (tool) |
+| int1_phase_margin | stability.int1_pm_deg | ≥ 60 deg | 92.2 | fast | met |
+| int1_hold_phase_margin | stability.int1_hold_pm_deg | ≥ 60 deg | 90.9 | fast | met |
+| int1_cm_phase_margin | stability.int1_cm_pm_deg | ≥ 45 deg | 85.7 | slow | met |
+| int2_phase_margin | stability.int2_pm_deg | ≥ 60 deg | 92.4 | fast | met |
+| int2_hold_phase_margin | stability.int2_hold_pm_deg | ≥ 60 deg | 93.9 | fast | met |
+| int2_cm_phase_margin | stability.int2_cm_pm_deg | ≥ 45 deg | 70.5 | slow | met |
 | bias_startup | startup.time_us | ≤ 5 us | 0.152 | slow | met |
-| ota1_gm | ota.gm_us | ≥ 130 uS | 157.4 | slow | met (own row) |
+| offset | offset.offset_mv | mean ± 3 sigma within ±5 mV | -3.34 to +3.97 | fast | met (own row, 30 draws a corner) |
+| ota1_gm | ota.gm_us | ≥ 130 uS | 161.9 | slow | met (own row) |
 | comparator_delay | comparator.delay_ns | ≤ 5 ns | 2.43 | slow | met (own row) |
 | comparator_signs | comparator.sign_errors | 0 | 0 | every corner | met (own row) |
-| clock_nonoverlap | clockgen.nonoverlap_ns | 3 to 10 ns | 4.25 to 9.02 | fast to slow | met (own row) |
-| strobe_width | clockgen.strobe_ns | ≥ 5 ns | 8.52 | fast | met (own row) |
-| strobe_reset | clockgen.strobe_reset_ns | ≥ 1 ns | 1.97 | fast | met (own row) |
-| strobe_margin | clockgen.strobe_margin_ns | ≥ 50 ns | 236.8 | slow | met (own row) |
-| int1_top_gap | clockgen.gap_p2_p1e_ns | ≥ 1 ns | 2.12 | fast | met (own row) |
-| int2_top_gap | clockgen.gap_p1_p2e_ns | ≥ 1 ns | 2.05 | fast | met (own row) |
+| clock_nonoverlap | clockgen.nonoverlap_ns | 3 to 10 ns | 3.56 to 7.87 | fast to slow | met (own row) |
+| strobe_width | clockgen.strobe_ns | ≥ 5 ns | 9.43 | fast | met (own row) |
+| strobe_reset | clockgen.strobe_reset_ns | ≥ 1 ns | 2.83 | fast | met (own row) |
+| strobe_margin | clockgen.strobe_margin_ns | ≥ 50 ns | 236.5 | slow | met (own row) |
+| int1_top_gap | clockgen.gap_p2_p1e_ns | ≥ 1 ns | 1.92 | fast | met (own row) |
+| int2_top_gap | clockgen.gap_p1_p2e_ns | ≥ 1 ns | 1.90 | fast | met (own row) |
 | bias_powerdown | startup.pd_na | ≤ 50 nA | 17.6 | fast | met (own row) |
 | noise, inl, dynamic_range, agreement_* | model | | | | pending: the model is not built yet |
 | logic_bench, logic_reset, flow_* | controller | | | | pending: not built yet |
 
-The drawn core passes DRC (no violation) and LVS (83 devices and 18 ports match), and its extraction adds
-980 fF of wiring; it covers 69,523 um². Rows marked as own rows are the plan's block budgets, which the project
-holds itself to on top of the specification. The DC errors are the size of the error, with the zero-input code of
-the same run subtracted. The zero-input code (the offset) lies between -0.48 mV and +0.48 mV (one step at N = 64) in the 15 dc runs; in the CI run of cc555a4, before the edge capacitors, it lay between -4.3 mV and +2.9 mV. With the decks' xtrtol 4 the wake bench's analog settling (analog_us) read 11.59 us at tt, 2.59 us at slow and 2.59 us at fast, where the output common modes wander numerically at tt (listed as `wake-analog`). The corner crossings were last run before the edge capacitors. The block benches were also run at the corner crossings, outside CI
-(the notes on the corner crossings).
+Rows marked as own rows are the plan's block budgets, which the project holds itself to on top of the
+specification. The DC errors are the size of the error, with the zero-input code of the same run subtracted.
 
-Whole-circuit runs outside CI on the circuits of commit bee92c1, with the decks' options (2026-12-22):
-`make population` converted 0, +0.395 and -0.395 V at every corner, with nominal devices and two mismatch draws:
-all nine runs completed, and the errors at ±0.395 V, zero-input code subtracted, read 0.024 to 0.156 % FS (the
-ideal loop's own is 0.096). `make accuracy` ran the dc and full-scale decks at every corner with nominal devices
-under the decks' options and under the tight reference (xtrtol 1, reltol 1e-4): all twelve completed, and of the
-21 codes 18 are equal and 3 one step apart (dc fast +0.3 V, full-scale fast ±0.395 V), none further. With the
-decks' options a dc run with nominal devices took 384,446 to 418,684 Newton iterations (about 96,000 to 105,000
-per N = 64 conversion), the tight reference 3.3 to 3.4 times as many. `make wake-cmfb` last ran on commit
-3e0add8, before the edge capacitors, with xtrtol 1: at every corner the first conversion read 0.060 % FS and
-started 12.10 us after pd fell. `make benchmark` and `make crossings` have not been run since the edge capacitors.
+The drawn core passes DRC (no violation) and LVS, covers 25,103 um² and its extraction adds 571 fF of wiring
+(69,523 um² and 980 fF before). The input-referred offset, measured by the offset bench on the first integrator
+with its switches, clock generator and DAC gates, has a mean of +0.31 to +0.34 mV and a sigma of 1.20 to 1.22 mV
+over 30 draws at each corner. The zero-input codes of the 14 completed dc runs of the same CI run spread wider,
+from -2.40 to +4.33 mV over their five draws, which stands open as `offset-spread`. The OTA's sinks sit 0.059 to
+0.106 V out of triode at the three corners, and the swing limits of the first OTA read 0.25 to 0.43 V at the
+bottom and 0.83 to 0.84 V at the top (settle bench, replicas on their own bias block). With the decks' xtrtol 4
+the wake bench's analog settling (analog_us) read 2.59 us at tt and 11.09 us at fast, where the output common
+modes wander numerically. `make wake-cmfb`, with both CMFBs started 0.3 V above their settled charge and the
+same options, settled every node within 2.59 us at every corner, 7.4 us inside the 20-cycle wake count. The
+block benches were also run at the corner crossings, outside CI (the notes on the corner crossings).
+
+Whole-circuit runs outside CI on the circuits of commit 20f3e47, with the decks' options (2026-12-23; the
+benchmark, population and wake-cmfb runs shared the machine with CI at nice 19, the swing256 runs with
+single-thread diagnostic runs):
+
+| Target | Result |
+|---|---|
+| `make benchmark` | slow and fast completed, 101,689 and 91,480 Newton iterations and 250 and 229 CPU seconds per N = 64 conversion, on 433 MOS devices (111 of them in the extracted core); the tt run with nominal devices stopped at 29.36 us |
+| `make population` | nominal devices: slow and fast completed, 0.096 % FS at +0.395 V and at -0.395 V, the ideal loop's own quantization error; tt stopped at 29.36 us (the benchmark's run). Two draws at each corner (seed 7): five of six completed, 0.036 to 0.216 % FS (worst fast, first draw, +0.395 V); the slow run of the first draw stopped with 'timestep too small' at 73.87 us, so the population does not complete |
+| `make wake-cmfb` | every corner completed: the first conversion read 0.060 % FS and started 12.10 us after pd fell, and every node's analog wake settled within 2.59 us |
+| `make swing256` | fast completed its three conversions (0, +0.395 and -0.395 V): U2 at the end of each phase peaks at +0.155 V and -0.149 V differential, each side between 0.546 and 0.702 V, 96 mV above the second OTA's low swing limit (0.450 V) and 132 mV below its high limit (0.834 V). Slow stopped with 'timestep too small' at 266.37 us, 250 cycles into the +0.395 V conversion: peak +0.146 V, sides 0.541 to 0.688 V, 282 and 141 mV inside its limits (0.259 and 0.829 V). A copy of the slow deck with -0.395 V in the second conversion stopped at 186.37 us, 90 cycles in: trough -0.150 V, 280 and 140 mV inside |
+| `make standin RUN=wake/slow` | the stopped wake deck with xtrtol 1 completed: 0.060 % FS, start 12.10 us |
+| `make standin RUN=dc/tt_sample_3` | the stopped dc deck with xtrtol 1 completed its four conversions in 704,137 Newton iterations: zero-input code +4.33 mV, DC errors 0.000 % FS at -0.3, +0.15 and +0.3 V |
+
+`make accuracy` was not run on these circuits. The six benches of `make crossings` were run one by one at the
+five crossings (the notes on the corner crossings).
 
 ## Getting started
 
@@ -126,6 +140,7 @@ Several targets stay outside CI, and their results are recorded in the documents
 | `make crossings` | each block's shortest bench at the five corner crossings (`sweeps/crossings.toml`) | about half an hour |
 | `make population` | conversions of 0 V, +0.395 V and -0.395 V at every corner, with nominal devices and two mismatch draws that CI does not make (`sweeps/whole_circuit.toml`) | nine whole-circuit runs |
 | `make wake-cmfb` | the wake bench with both CMFBs started 0.3 V above their settled charge, at every corner | three whole-circuit runs |
+| `make swing256` | N = 256 conversions at 0, +0.395 and -0.395 V at slow and fast, with U2 at the end of each phase against the second OTA's swing limits from its replica (`sweeps/whole_circuit.toml`) | two whole-circuit runs of 400 us |
 | `make standin RUN=dc/tt_sample_3` | a whole-circuit run that stopped in `make signoff`, again from the deck that signoff wrote, with xtrtol 1, decoded by its bench's own post command | one whole-circuit run |
 | `make accuracy` | the dc and full-scale decks at every corner with nominal devices, with the decks' options and with the tight reference (xtrtol 1, reltol 1e-4), and compares every code (`scripts/accuracy.py`) | twelve whole-circuit runs, the tight ones about 3.4 times the iterations |
 | `make benchmark` | the dc deck at every corner with nominal devices, and prints ngspice's own CPU seconds and Newton iterations per N = 64 conversion | three whole-circuit runs |
