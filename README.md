@@ -30,7 +30,8 @@ D = 2·S·Vref / (N(N + 1)) with Vref = 0.5 V.
 Every figure below comes from `.ci/run` in a fresh clone of commit e6f7b0e (2026-12-23, empty HOME, 8 cores
 shared with stand-in and outside runs at nice 10 and 19, 46 minutes), which runs `signoff run
 signoff/integrator1_core.toml` and `signoff run signoff/magrest.toml`. Its values.csv of both configurations are
-identical to those of the CI run of 20f3e47, which had the same circuits and decks. The first integrator's core
+identical to those of the CI runs of 20f3e47 and of cfb43cc (45 minutes, two stand-in runs at nice 19 beside it),
+which had the same circuits and decks. The first integrator's core
 (OTA, CMFB, Cs1 and Ci1) is the extracted layout in every bench that uses it. Every other block is a schematic
 with estimated wire loads, and none is from the model yet. The drawn core's configuration gave SIGNOFF PASS and
 the macro's SIGNOFF OPEN: every failure of that run stands in `signoff/pending`, the two whole-circuit runs that
@@ -104,7 +105,7 @@ single-thread diagnostic runs):
 | Target | Result |
 |---|---|
 | `make benchmark` | slow and fast completed, 101,689 and 91,480 Newton iterations and 250 and 229 CPU seconds per N = 64 conversion, on 433 MOS devices (111 of them in the extracted core); the tt run with nominal devices stopped at 29.36 us |
-| `make population` | nominal devices: slow and fast completed, 0.096 % FS at +0.395 V and at -0.395 V, the ideal loop's own quantization error; tt stopped at 29.36 us (the benchmark's run). Two draws at each corner (seed 7): five of six completed, 0.036 to 0.216 % FS (worst fast, first draw, +0.395 V); the slow run of the first draw stopped with 'timestep too small' at 73.87 us, so the population does not complete |
+| `make population` | nominal devices: slow and fast completed, 0.096 % FS at +0.395 V and at -0.395 V, the ideal loop's own quantization error; tt stopped at 29.36 us (the benchmark's run). Two draws at each corner (seed 7): five of six completed, 0.036 to 0.216 % FS (worst fast, first draw, +0.395 V); the slow run of the first draw stopped with 'timestep too small' at 73.87 us, so the population does not complete. The two stopped decks, rerun by hand as `make standin` reruns a CI deck (xtrtol 1, outside CI), completed: tt nominal 0.156 % FS at +0.395 V and at -0.395 V, zero-input code 0 (535,305 Newton iterations), slow first draw 0.096 and 0.036 % FS, zero-input code -0.96 mV (567,667) |
 | `make wake-cmfb` | every corner completed: the first conversion read 0.060 % FS and started 12.10 us after pd fell, and every node's analog wake settled within 2.59 us |
 | `make swing256` | fast completed its three conversions (0, +0.395 and -0.395 V): U2 at the end of each phase peaks at +0.155 V and -0.149 V differential, each side between 0.546 and 0.702 V, 96 mV above the second OTA's low swing limit (0.450 V) and 132 mV below its high limit (0.834 V). Slow stopped with 'timestep too small' at 266.37 us, 250 cycles into the +0.395 V conversion: peak +0.146 V, sides 0.541 to 0.688 V, 282 and 141 mV inside its limits (0.259 and 0.829 V). A copy of the slow deck with -0.395 V in the second conversion stopped at 186.37 us, 90 cycles in: trough -0.150 V, 280 and 140 mV inside |
 | `make standin RUN=wake/slow` | the stopped wake deck with xtrtol 1 completed: 0.060 % FS, start 12.10 us |
