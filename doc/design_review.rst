@@ -107,7 +107,7 @@ stands in ``signoff/pending``.
        matched core and the clock generator's wiring: three dc runs in the CI run of 5861def and one dc and one
        wake run in that of 20f3e47 (design failure notes). A rebuilt overshoot log counted 235 to 287 attempts
        per 100 cycles on the redrawn circuits, mostly at the StrongARM's precharge just after p2 rises; attempt
-       4 screened six caps and took none (design failure notes). They stand as tool rows in
+       4 screened six caps on one or two decks and took none (design failure notes). They stand as tool rows in
        ``signoff/pending``, with ``make standin`` as their own check.
    * - RV-2
      - The settle bench read U1 at 230 ns against U1 12 ns later, which reports about a quarter of the

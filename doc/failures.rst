@@ -316,8 +316,9 @@ Stops back on the redrawn core
 
    The start-up cap took the wake deck at slow (first 8 us) from 20 attempts to 2, but in the dc deck the
    second OTA's internal nodes then overshot at nearly every clock edge of the first 10 us, while the bias
-   starts; why was not traced. 37 fF on the bias block's vcn gave 59 in the wake deck. No candidate lowered
-   the events in both decks, so none was taken. Not fixed: the rows stand as tool rows in ``signoff/pending``
+   starts; why was not traced. 37 fF on the bias block's vcn gave 59 in the wake deck. Of the candidates run on
+   both decks none lowered the events in both; the latch-node caps, run on the tt deck only, gave 9 events
+   against 15, but with the xp and xn caps beside them the dc deck read 17. None was taken. Not fixed: the rows stand as tool rows in ``signoff/pending``
    with ``make standin`` (xtrtol 1) as their own check; a tighter tolerance for every run (1.7 times the
    iterations) does not fit CI's time.
 

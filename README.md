@@ -44,8 +44,7 @@ runs stopped with 'timestep too small': the dc run at tt sample 3 at 101.86 us a
 after pd was released. In the CI run of 5861def, with an earlier clock generator, three dc runs had stopped
 (design failure notes). These are the Newton overshoots to NaN of RV-1, which the edge capacitors had
 cured for the earlier circuits; on the redrawn circuits they come back mostly at the StrongARM's precharge,
-just after p2 rises, and a fourth attempt found no cap that lowers them in both decks screened (design
-failure notes). `make standin` reruns each stopped deck with xtrtol 1.
+just after p2 rises, and a fourth attempt screened six caps and took none (design failure notes). `make standin` reruns each stopped deck with xtrtol 1.
 
 | Row | Figure | Limit | Worst | At | Status |
 |---|---|---|---|---|---|
