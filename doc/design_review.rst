@@ -269,7 +269,10 @@ stands in ``signoff/pending``.
        exactly a sink finger's current. Three ways to set vcn were tried (design failure notes). The narrow
        diode that was kept leaves the sinks 0.06 to 0.11 V out of triode (0.15 V was the aim) and puts the low
        swing limit at 0.25 to 0.43 V for the first OTA and 0.26 to 0.45 V for the second at the corners and
-       crossings. The DC gain fell from 60 to 54 to 56 dB at the three corners. In ``make swing256`` U2 at the end of each phase stays within ±0.155 V differential, at least 96 mV inside the second OTA's limits at fast (three conversions complete) and 140 mV at slow, whose runs stopped 250 cycles into +0.395 V and 90 cycles into -0.395 V (README).
+       crossings. The DC gain fell from 60 to 54 to 56 dB at the three corners. In ``make swing256`` U2 at the
+       end of each phase stays within ±0.155 V differential, at least 96 mV inside the second OTA's limits at
+       fast (three conversions complete) and 140 mV at slow, whose runs stopped 250 cycles into +0.395 V and 90
+       cycles into -0.395 V (README).
      - Bench ``settle`` prints both OTAs' swing limits from replicas (k = 1 and k = 0.25 on the bias block's
        second output) and the sinks' margins at every corner. ``make swing256`` runs N = 256 conversions at 0 and
        ±0.395 V at slow and fast and prints U2 at the end of each phase against the second OTA's limits. Listed

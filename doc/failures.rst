@@ -300,7 +300,7 @@ Stops back on the redrawn core
    from the last iterate; the kit's PSP model has no voltage limiting, so an iterate that reached NaN stays NaN
    down to the smallest step.
 
-   Attempt 4 screened caps that a designer could add, each on the two decks, by the rebuilt log:
+   Attempt 4 screened caps that a designer could add, on one or both decks, by the rebuilt log:
 
    ========================================  =====================  =====================
    Candidate                                 tt deck: attempts /    dc deck, tt sample 3:
@@ -318,9 +318,9 @@ Stops back on the redrawn core
    second OTA's internal nodes then overshot at nearly every clock edge of the first 10 us, while the bias
    starts; why was not traced. 37 fF on the bias block's vcn gave 59 in the wake deck. Of the candidates run on
    both decks none lowered the events in both; the latch-node caps, run on the tt deck only, gave 9 events
-   against 15, but with the xp and xn caps beside them the dc deck read 17. None was taken. Not fixed: the rows stand as tool rows in ``signoff/pending``
-   with ``make standin`` (xtrtol 1) as their own check; a tighter tolerance for every run (1.7 times the
-   iterations) does not fit CI's time.
+   against 15, but with the xp and xn caps beside them the dc deck read 17. None was taken. Not fixed: the
+   rows stand as tool rows in ``signoff/pending`` with ``make standin`` (xtrtol 1) as their own check; a
+   tighter tolerance for every run (1.7 times the iterations) does not fit CI's time.
 
 Tight reference kept the decks' xtrtol
    The first ``make accuracy`` run gave the tight decks a second ``.options`` card after the one in

@@ -44,7 +44,8 @@ runs stopped with 'timestep too small': the dc run at tt sample 3 at 101.86 us a
 after pd was released. In the CI run of 5861def, with an earlier clock generator, three dc runs had stopped
 (design failure notes). These are the Newton overshoots to NaN of RV-1, which the edge capacitors had
 cured for the earlier circuits; on the redrawn circuits they come back mostly at the StrongARM's precharge,
-just after p2 rises, and a fourth attempt screened six caps and took none (design failure notes). `make standin` reruns each stopped deck with xtrtol 1.
+just after p2 rises, and a fourth attempt screened six caps and took none (design failure notes). `make standin`
+reruns each stopped deck with xtrtol 1.
 
 | Row | Figure | Limit | Worst | At | Status |
 |---|---|---|---|---|---|
@@ -68,7 +69,7 @@ just after p2 rises, and a fourth attempt screened six caps and took none (desig
 | int2_hold_phase_margin | stability.int2_hold_pm_deg | ≥ 60 deg | 93.9 | fast | met |
 | int2_cm_phase_margin | stability.int2_cm_pm_deg | ≥ 45 deg | 70.5 | slow | met |
 | bias_startup | startup.time_us | ≤ 5 us | 0.152 | slow | met |
-| offset | offset.offset_mv | mean ± 3 sigma within ±5 mV | -3.34 to +3.97 | fast | met (own row, 30 draws a corner) |
+| offset | offset.offset_mv | mean ± 3 sigma within ±5 mV | -3.34 to +3.97 | fast | met (own row, the same 30 draws at each corner) |
 | ota1_gm | ota.gm_us | ≥ 130 uS | 161.9 | slow | met (own row) |
 | comparator_delay | comparator.delay_ns | ≤ 5 ns | 2.43 | slow | met (own row) |
 | comparator_signs | comparator.sign_errors | 0 | 0 | every corner | met (own row) |
@@ -88,8 +89,9 @@ specification. The DC errors are the size of the error, with the zero-input code
 The drawn core passes DRC (no violation) and LVS, covers 25,103 um² and its extraction adds 571 fF of wiring
 (69,523 um² and 980 fF before). The input-referred offset, measured by the offset bench on the first integrator
 with its switches, clock generator and DAC gates, has a mean of +0.31 to +0.34 mV and a sigma of 1.20 to 1.22 mV
-over 30 draws at each corner. The zero-input codes of the 14 completed dc runs of the same CI run spread wider,
-from -2.40 to +4.33 mV over their five draws, which stands open as `offset-spread`. The OTA's sinks sit 0.059 to
+over 30 draws, the same 30 at each corner (signoff's sample k is one draw at every corner). The zero-input
+codes of the 14 completed dc runs of the same CI run spread wider, from -2.40 to +4.33 mV over their five draws,
+which stands open as `offset-spread`. The OTA's sinks sit 0.059 to
 0.106 V out of triode at the three corners, and the swing limits of the first OTA read 0.25 to 0.43 V at the
 bottom and 0.83 to 0.84 V at the top (settle bench, replicas on their own bias block). With the decks' xtrtol 4
 the wake bench's analog settling (analog_us) read 2.59 us at tt and 11.09 us at fast, where the output common
